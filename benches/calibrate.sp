@@ -1,0 +1,78 @@
+calibrate: residual offset after calibration, untrimmed offset
+* =============================================================================
+* calibrate.sp    Residual offset at the settled code, untrimmed offset
+* =============================================================================
+
+.param usefsm = 1
+.include common/fsm_cosim.sp
+.include common/rig.sp
+
+* reset released at 100 ns
+vrst    rst_src 0 pwl(0 0 100n 0 100.2n {vdd})
+rrst    rst_src rst_n 1k
+
+* column: cells off while calibrating, swept afterwards
+icol    col_ref 0 dc 0
+xcol    col_src col_ref vddb tb_isource
+vcol    col_src in 0
+rsh     in 0 200k
+csh     in 0 100f
+
+.control
+* calibration
+tran 0.2n 1900n
+meas tran t_done when v(fsm_done)=v(half) rise=1
+meas tran code5 find v(fsm_code5) at=1880n
+meas tran code4 find v(fsm_code4) at=1880n
+meas tran code3 find v(fsm_code3) at=1880n
+meas tran code2 find v(fsm_code2) at=1880n
+meas tran code1 find v(fsm_code1) at=1880n
+meas tran code0 find v(fsm_code0) at=1880n
+meas tran level find v(half) at=1880n
+let code_fsm = 32*(code5 gt level) + 16*(code4 gt level) + 8*(code3 gt level) + 4*(code2 gt level) + 2*(code1 gt level) + (code0 gt level)
+meas tran v_ith  find v(ith)  at=1500n
+meas tran v_ical find v(ical) at=1500n
+set fsm_code = $&code_fsm
+print code_fsm v_ith v_ical
+
+* trip at the settled code, released
+alterparam usefsm = 0
+alterparam code_static = $fsm_code
+alterparam cal_static = 0
+alterparam round_static = 0
+reset
+dc icol 6u 16u 0.005u
+meas dc swept5 find v(fsm_code5) at=6u
+meas dc swept4 find v(fsm_code4) at=6u
+meas dc swept3 find v(fsm_code3) at=6u
+meas dc swept2 find v(fsm_code2) at=6u
+meas dc swept1 find v(fsm_code1) at=6u
+meas dc swept0 find v(fsm_code0) at=6u
+meas dc swept_level find v(half) at=6u
+let code_swept = 32*(swept5 gt swept_level) + 16*(swept4 gt swept_level) + 8*(swept3 gt swept_level) + 4*(swept2 gt swept_level) + 2*(swept1 gt swept_level) + (swept0 gt swept_level)
+meas dc trip_col find i(vcol) when v(cmp)=v(half)
+meas dc threshold find i(vith) when v(cmp)=v(half)
+let residual_na = (trip_col - threshold) * 1e9
+set residual_value = $&residual_na
+set swept_code = $&code_swept
+print code_swept residual_na
+
+* untrimmed: code 32 with the half-LSB sink on is zero net trim
+alterparam code_static = 32
+alterparam round_static = 1
+reset
+dc icol 4u 18u 0.005u
+meas dc trip_raw find i(vcol) when v(cmp)=v(half)
+meas dc threshold_raw find i(vith) when v(cmp)=v(half)
+let untrimmed_na = (trip_raw - threshold_raw) * 1e9
+print untrimmed_na
+
+* The residual counts only where the sweep ran at the FSM's own code.
+if $swept_code = $fsm_code
+  let residual_abs_na = abs($residual_value)
+  print residual_abs_na
+else
+  echo "Error: the swept code $swept_code differs from the FSM code $fsm_code"
+end
+.endc
+.end

@@ -1,0 +1,82 @@
+drift: offset change after calibrating at 27 C
+* =============================================================================
+* drift.sp    Offset drift from 27 C to 0 C and 100 C at the settled code
+* =============================================================================
+
+.param usefsm = 1
+.include common/fsm_cosim.sp
+.include common/rig.sp
+
+vrst    rst_src 0 pwl(0 0 100n 0 100.2n {vdd})
+rrst    rst_src rst_n 1k
+
+icol    col_ref 0 dc 0
+xcol    col_src col_ref vddb tb_isource
+vcol    col_src in 0
+rsh     in 0 200k
+csh     in 0 100f
+
+.control
+* calibration at the corner's own temperature
+tran 0.2n 1900n
+meas tran code5 find v(fsm_code5) at=1880n
+meas tran code4 find v(fsm_code4) at=1880n
+meas tran code3 find v(fsm_code3) at=1880n
+meas tran code2 find v(fsm_code2) at=1880n
+meas tran code1 find v(fsm_code1) at=1880n
+meas tran code0 find v(fsm_code0) at=1880n
+meas tran level find v(half) at=1880n
+let code_fsm = 32*(code5 gt level) + 16*(code4 gt level) + 8*(code3 gt level) + 4*(code2 gt level) + 2*(code1 gt level) + (code0 gt level)
+set fsm_code = $&code_fsm
+print code_fsm
+
+alterparam usefsm = 0
+alterparam code_static = $fsm_code
+alterparam cal_static = 0
+alterparam round_static = 0
+reset
+
+* trip and v(in) at each temperature
+foreach celsius 27 0 100
+  option temp = $celsius
+  dc icol 6u 16u 0.005u
+  meas dc swept5 find v(fsm_code5) at=6u
+  meas dc swept4 find v(fsm_code4) at=6u
+  meas dc swept3 find v(fsm_code3) at=6u
+  meas dc swept2 find v(fsm_code2) at=6u
+  meas dc swept1 find v(fsm_code1) at=6u
+  meas dc swept0 find v(fsm_code0) at=6u
+  meas dc swept_level find v(half) at=6u
+  let code_swept = 32*(swept5 gt swept_level) + 16*(swept4 gt swept_level) + 8*(swept3 gt swept_level) + 4*(swept2 gt swept_level) + 2*(swept1 gt swept_level) + (swept0 gt swept_level)
+  meas dc trip_col find i(vcol) when v(cmp)=v(half)
+  meas dc threshold find i(vith) when v(cmp)=v(half)
+  meas dc vin_trip find v(in) when v(cmp)=v(half)
+  set offset_$celsius = "$&trip_col - $&threshold"
+  set shunt_$celsius = $&vin_trip
+  set swept_$celsius = $&code_swept
+end
+
+let offset_cold = ($offset_0) - ($offset_27)
+let offset_hot  = ($offset_100) - ($offset_27)
+let drift_cold_ua = offset_cold * 1e6
+let drift_hot_ua  = offset_hot * 1e6
+let shunt_cold_ua = ($shunt_0 - $shunt_27) / 200k * 1e6
+let shunt_hot_ua  = ($shunt_100 - $shunt_27) / 200k * 1e6
+print drift_cold_ua drift_hot_ua shunt_cold_ua shunt_hot_ua
+
+* worst of both temperatures, counted only at the FSM's own code
+let worst = abs(drift_cold_ua)
+let share = shunt_cold_ua
+if abs(drift_hot_ua) gt worst
+  let worst = abs(drift_hot_ua)
+  let share = shunt_hot_ua
+end
+if ($swept_0 = $fsm_code) & ($swept_27 = $fsm_code) & ($swept_100 = $fsm_code)
+  let drift_ua = worst
+  let shunt_share_ua = share
+  print drift_ua shunt_share_ua
+else
+  echo "Error: a swept code differs from the FSM code $fsm_code"
+end
+.endc
+.end

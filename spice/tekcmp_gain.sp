@@ -1,0 +1,51 @@
+* =============================================================================
+* tekcmp_gain.sp    Gain chain squaring node b into cmp
+* =============================================================================
+
+.subckt tekcmp_gain b cmp vdd vss
+
+* -----------------------------------------------------------------------------
+* Stage 1, input
+* -----------------------------------------------------------------------------
+
+* Stages 1 and 2 are ratioed against a long PMOS with its gate on vss, so the
+* trip follows the NMOS threshold as the low end of b does. A skewed CMOS
+* inverter could not trip above about 0.58 V at ss_cold.
+* The loads never turn off: stage 1 draws its load current while b is high,
+* stage 2 while b is low, and both while b sits at the trip.
+
+XN1  stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.4 um2 keeps its trip within about 6 mV of the replica
+XP1  stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 9 uA at tt, puts the trip near 0.7 V
+
+* -----------------------------------------------------------------------------
+* Input load
+* -----------------------------------------------------------------------------
+
+* b is tied through about 50 kohm to a replica of stage 1 biased at its own
+* trip. A 1 uA step then moves b by only a few tens of mV, so neither cascode
+* of the comparator stage leaves saturation and the step is resolved at the
+* RC of b rather than by slewing out of triode. The replica's mismatch to
+* stage 1 appears as offset divided by the resistance, which calibration
+* removes.
+XN1R vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ equal to XN1
+XP1R vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
+XRL  b      vref vss rhigh w=0.5u l=17u $ 35 squares of rhigh, about 50 kohm at tt
+
+* -----------------------------------------------------------------------------
+* Stage 2
+* -----------------------------------------------------------------------------
+
+XN2 stage2 stage1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ smallest load on stage1
+XP2 stage2 vss    vdd vdd sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 3.5 uA at ss_cold, sets the rising-b delay
+
+* -----------------------------------------------------------------------------
+* Stages 3 and 4, output
+* -----------------------------------------------------------------------------
+
+XN3 stage3 stage2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ smallest load on stage2
+XP3 stage3 stage2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ smallest load on stage2
+
+XN4 cmp stage3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice stage 3, drives 5 fF and the flip-flop D pin
+XP4 cmp stage3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for matched cmp edges
+
+.ends tekcmp_gain

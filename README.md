@@ -1,0 +1,106 @@
+# tekcmp
+
+tekcmp is a self-calibrating current comparator channel for the analog
+compute-in-memory columns of an inference accelerator, on IHP SG13G2 `sg13_lv`
+devices. It decides whether a column's summed cell current exceeds a 10 uA
+threshold, runs from one supply of 1.08 to 1.32 V over 0 to 100 C, and trims
+its own offset at start-up with a 6-bit successive-approximation search.
+
+The comparator is a common-gate current comparator. A diode-connected NMOS
+(M1) holds the column node `in` at low impedance, a wide common-gate NMOS (M2)
+with its source on `in` turns the current difference into a swing on node
+`b`, and a cascoded PMOS current source (M3) loads it. Node `b` is tied
+through a 50 kohm poly resistor to a replica of the first gain stage, which
+keeps it within tens of millivolts of the trip, so both cascodes stay
+saturated. Four ratioed and CMOS stages square `b` into `cmp`, which a kit
+flip-flop samples into `dout`. A replica of M1, M2 and their cascodes sets the
+common-gate bias, a wide-swing cascode mirror draws the threshold from `in`,
+and a bipolar trim DAC of +-3.94 uA in 125 nA steps cancels the column shunt's
+current and the comparator's own offset.
+
+## 1 Block diagram
+
+```
+          ith --> refmirror ------+ sinks 10 uA                       vdd
+                                  |                                    | M3 30 uA, M3C
+ column ------------------------- in --> M1 (diode)                    b --+--> gain (4 stages) --> cmp --> DFF --> dout
+ (0-20 uA || 200 kohm || 100 fF)  |                                    |   |
+          ical --> calsw ---------+       M2 source on in, gate vcg    M2C  +-- 50 kohm -- stage-1 replica
+          trimdac ----------------+ (c - 31.5) x 125 nA, half-LSB round sink
+          ibias --> biasgen --> vbp, vbpc, vcg, vcn (replica), vcas, DAC bias
+  tekcmp_cal_fsm (SystemVerilog): rst_n, clk, dout --> cal, round, code[5:0], col_en, done
+```
+
+Each block is one hand-written SPICE subcircuit in `spice/`, and the FSM is
+`rtl/tekcmp_cal_fsm.sv`. The blocks are listed below.
+
+| Block | Cell | Contents |
+|---|---|---|
+| Comparator stage | `tekcmp_cgc` | M1, M2, M2C, M3C, M3 |
+| Threshold mirror | `tekcmp_refmirror` | wide-swing cascode NMOS mirror, 1:1 |
+| Bias generator | `tekcmp_biasgen` | `ibias` diode, PMOS reference, replica of the comparator stage, cascode and DAC biases |
+| Core | `tekcmp_core` | the three blocks above |
+| Calibration switch | `tekcmp_calsw` | transmission gates steering `ical` to `in` or to a dump diode |
+| Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 31.5 LSB regulated sink, half-LSB round sink |
+| Gain stage | `tekcmp_gain` | two ratioed and two CMOS stages, stage-1 replica and load resistor on `b` |
+| Channel | `tekcmp_channel` | all of the above, `sg13g2_dfrbpq_1`, `sg13g2_buf_1` on every FSM input |
+| Calibration FSM | `tekcmp_cal_fsm` | 2 settling cycles, six bits of five cycles, release: 33 cycles |
+
+## 2 Results
+
+The figures below come from `signoff run signoff/tekcmp.toml` on 2026-12-25,
+simulated on the schematic (no layout is drawn yet). Offsets under mismatch
+use 10 fixed-seed samples at each corner. The converge figures at ss_cold
+come from `signoff sim signoff/tekcmp.toml converge --corner ss_cold` after
+the bench fix described in its design note.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Wrong decisions after calibration | 0 | 0 | 0 | 0 | `channel`, schematic |
+| Calibration cycles | at most 40 | 33 | 33 | 33 | `channel`, schematic |
+| Supply power while comparing | at most 400 uW | 185.9 uW | | | `channel`, schematic |
+| Residual offset, worst of 10 samples | at most 200 nA | 73.2 nA | 58.1 nA | 129.9 nA | `calibrate`, schematic |
+| Untrimmed offset, code 32, shunt included | reported | -978 to 4948 nA over all 30 samples | | | `calibrate`, schematic |
+| Converge low, code and residual | at most 3, 200 nA | 1, 6.0 nA | 1, 1.8 nA | 1, 2.1 nA | `converge`, schematic |
+| Converge high, code and residual | at least 60, 200 nA | 62, 18.2 nA | 62, 1.9 nA | 62, 5.4 nA | `converge`, schematic |
+| Drift from 27 C to 0 C and 100 C | at most 1 uA | 0.66 uA | | | `drift`, schematic |
+| Shunt's share of the drift | reported | -0.07 uA | | | `drift`, schematic |
+| Delay, 0.8 uA past the trip | at most 10 ns | 4.64 ns | 6.14 ns | 4.17 ns | `delay`, schematic |
+| Capacitance on `b` | | 21.2 fF | 21.4 fF | 21.5 fF | `delay`, schematic |
+| DC input resistance | at most 10 kohm | 3.06 kohm | 3.19 kohm | 2.96 kohm | `rin`, schematic |
+| FSM outputs unknown after reset | 0 | 0 | | | `fsm`, Icarus |
+
+Rows that are not met, and parts that are not built yet, are listed with their
+reasons in `signoff/pending`. At ss_cold the bias of the NMOS cascode sits only
+0.09 V below vdd, against 0.2 V planned, so the comparator stack is over budget
+there by about 0.1 V. The model, the OpenROAD flow of the FSM, the core layout,
+the datasheet and the planted faults are still to come.
+
+## 3 Use
+
+The channel bench at the typical corner (power-up, calibration with the FSM
+in co-simulation, then 18 decisions) is the main job:
+
+    make channel
+
+The tests, which build everything from source, run the FSM's Icarus test and
+then the sign-off on every configuration in `signoff/`:
+
+    make test
+
+The channel needs its bias to settle for 2 us after the supply is up before
+`rst_n` is released, because the trim DAC's unit sources share one large gate
+node.
+
+## 4 Tools
+
+The project needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, GNU
+make, tclsh, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command installed on this machine. `signoff run` ends with one verdict line.
+Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing
+item is listed in `signoff/pending`, and `SIGNOFF FAIL` fails CI.
+
+Measurements are `meas` statements inside the ngspice decks in `benches/`.
+The project has no post-processing script. `benches/trimdac_dnl.sp` is a
+block bench of the DAC that no row uses. It runs with
+`make dac-dnl` (the typical corner, 10 mismatch samples).
