@@ -50,9 +50,8 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and the FSM is
 
 The figures below come from `signoff run signoff/tekcmp.toml` on 2026-12-25,
 simulated on the schematic (no layout is drawn yet). Offsets under mismatch
-use 10 fixed-seed samples at each corner. The converge figures at ss_cold
-come from `signoff sim signoff/tekcmp.toml converge --corner ss_cold` after
-the bench fix described in its design note.
+use 10 fixed-seed samples at each corner. All figures are from one run, made
+by `make test` from a fresh clone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -61,8 +60,8 @@ the bench fix described in its design note.
 | Supply power while comparing | at most 400 uW | 185.9 uW | | | `channel`, schematic |
 | Residual offset, worst of 10 samples | at most 200 nA | 73.2 nA | 58.1 nA | 129.9 nA | `calibrate`, schematic |
 | Untrimmed offset, code 32, shunt included | reported | -978 to 4948 nA over all 30 samples | | | `calibrate`, schematic |
-| Converge low, code and residual | at most 3, 200 nA | 1, 6.0 nA | 1, 1.8 nA | 1, 2.1 nA | `converge`, schematic |
-| Converge high, code and residual | at least 60, 200 nA | 62, 18.2 nA | 62, 1.9 nA | 62, 5.4 nA | `converge`, schematic |
+| Converge low, code and residual | at most 3, 200 nA | 1, 1.0 nA | 1, 1.8 nA | 1, 4.0 nA | `converge`, schematic |
+| Converge high, code and residual | at least 60, 200 nA | 62, 1.6 nA | 62, 1.9 nA | 62, 5.7 nA | `converge`, schematic |
 | Drift from 27 C to 0 C and 100 C | at most 1 uA | 0.66 uA | | | `drift`, schematic |
 | Shunt's share of the drift | reported | -0.07 uA | | | `drift`, schematic |
 | Delay, 0.8 uA past the trip | at most 10 ns | 4.64 ns | 6.14 ns | 4.17 ns | `delay`, schematic |
