@@ -5,7 +5,8 @@
 # Each test is a command whose output ends in a line "N passed, N failed".
 # A test that cannot run, or prints no such line, counts as one failure.
 set tests {
-    fsm {vvp -N build/fsm/tekcmp_cal_fsm_tb.vvp}
+    fsm   {vvp -N build/fsm/tekcmp_cal_fsm_tb.vvp}
+    rules {python3 tests/rules/test_rules.py}
 }
 
 set passed 0
