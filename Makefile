@@ -10,9 +10,9 @@ RTL      := rtl/tekcmp_cal_fsm.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test unit signoff channel dac-dnl clean
+.PHONY: all rtl test unit signoff channel dac-dnl crossings layout plots clean
 
-all: rtl
+all: rtl layout
 
 # -----------------------------------------------------------------------------
 # Logic
@@ -34,10 +34,10 @@ build/fsm/tekcmp_cal_fsm_tb.vvp: $(RTL) tests/fsm/tekcmp_cal_fsm_tb.sv
 
 test: unit signoff
 
-unit: rtl
+unit: rtl layout
 	$(TCLSH) tests/run.tcl
 
-signoff: rtl
+signoff: rtl layout
 	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
@@ -50,6 +50,41 @@ channel: rtl
 # trim DAC linearity over mismatch, a longer run outside CI
 dac-dnl:
 	signoff sim signoff/tekcmp.toml trimdac_dnl --corner tt --samples 10
+
+# -----------------------------------------------------------------------------
+# Core layout
+# -----------------------------------------------------------------------------
+
+KLAYOUT     ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS    := build/layout/tekcmp_core.gds
+CORE_PNG    := doc/plots/tekcmp_core_layout.png
+
+layout: $(CORE_GDS)
+
+# committed plot of the drawn core, remade by hand
+plots: $(CORE_PNG)
+
+$(CORE_GDS): layout/tekcmp_core.py spice/tekcmp_cgc.sp spice/tekcmp_refmirror.sp spice/tekcmp_biasgen.sp
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd out=$@ -r layout/tekcmp_core.py
+
+$(CORE_PNG): $(CORE_GDS)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd out=$< -rd png=$@ -r layout/tekcmp_core.py
+
+# each block's shortest bench at the corner crossings, a record outside CI
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := rin saturation replica_loop dac_loop delay channel
+
+# A missed row is part of the record, so every corner runs and its log is kept.
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    -j 6 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo "$$corner: exit $$?"; grep '^row' build/crossings/$$corner.log; \
+	done
 
 clean:
 	rm -rf build

@@ -18,6 +18,13 @@ vcol    col_src in 0
 rsh     in 0 200k
 csh     in 0 100f
 
+* Input noise during calibration, since the transient's devices are silent. A
+* Gaussian current of 0.36 uA every 1 ns is white at 16 pA/rtHz up to about
+* 300 MHz, 1.2 times the density that the noise bench finds at 1 MHz at the
+* worst corner (13.5 pA/rtHz at ff_hot). The seed is the run's own.
+.param noise_sigma = 0.36u  noise_step = 1n
+inoise  in 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+
 .control
 * calibration
 tran 0.2n 1900n

@@ -29,17 +29,6 @@ let trip_ua = trip_ref * 1e6
 set trip_value = $&trip_ref
 print trip_ua
 
-* capacitance on b at the trip, from the operating point: drain, junction and
-* gate-drain overlap of both cascodes, the input gate of the gain stage and
-* the 1 fF wire estimate (the body of the load resistor is not counted)
-alter icol dc = $trip_value
-op
-let cb_m2c = @n.xdut.xcore.xcgc.xm2c.nsg13_lv_nmos[cdd] + @n.xdut.xcore.xcgc.xm2c.nsg13_lv_nmos[cjd] + @n.xdut.xcore.xcgc.xm2c.nsg13_lv_nmos[cgdol]
-let cb_m3c = @n.xdut.xcore.xcgc.xm3c.nsg13_lv_pmos[cdd] + @n.xdut.xcore.xcgc.xm3c.nsg13_lv_pmos[cjd] + @n.xdut.xcore.xcgc.xm3c.nsg13_lv_pmos[cgdol]
-let cb_gate = @n.xdut.xgain.xn1.nsg13_lv_nmos[cgg]
-let cb_ff = (cb_m2c + cb_m3c + cb_gate + 1f) * 1e15
-print cb_ff
-
 * steps about it
 alterparam itrip = $trip_value
 reset

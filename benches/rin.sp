@@ -38,6 +38,11 @@ meas dc b_trip    find v(xdut.b) when v(cmp)=v(half)
 let rin_kohm         = rin_max / 1e3
 let offset_code32_na = (trip_col - ith_th) * 1e9
 let vcn_margin_v     = vdd_bal - vcn_bal
-print rin_kohm vin_zero vin_bal vcg_bal vcn_bal vcn_margin_v b_trip offset_code32_na v_ith v_ical
+
+* The column's 200 kohm shunt is left out for the resistance, and counted here
+* at the trip voltage, so this is the offset that the trim must cover for the
+* nominal sample at zero net trim.
+let nominal_offset_na = (trip_col - ith_th + vin_bal / 200e3) * 1e9
+print rin_kohm vin_zero vin_bal vcg_bal vcn_bal vcn_margin_v b_trip offset_code32_na nominal_offset_na v_ith v_ical
 .endc
 .end

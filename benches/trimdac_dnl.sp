@@ -110,6 +110,9 @@ let range_high_na = 1e9 * icode[63]
 * -----------------------------------------------------------------------------
 * Zero with round asserted
 * -----------------------------------------------------------------------------
+* Code 32 with round asserted leaves 8.5 LSB in in, which stand for the
+* column shunt's current at mid range, so the zero error is taken against 8.5
+* measured steps.
 alter vcode5 dc = vsupply_level
 alter vcode4 dc = 0
 alter vcode3 dc = 0
@@ -118,7 +121,7 @@ alter vcode1 dc = 0
 alter vcode0 dc = 0
 alter vround dc = vsupply_level
 op
-let zero_na = 1e9 * i(vin)
+let zero_na = 1e9 * i(vin) - 8.5 * lsb_na
 alter vround dc = 0
 
 * -----------------------------------------------------------------------------

@@ -6,7 +6,8 @@ tekcmp design review findings
 =======
 
 The channel plan was reviewed twice before and during the first
-transistor-level build, by hand calculation only. Each finding below names
+transistor-level build, by hand calculation only, and the first landing was
+reviewed again from its own runs. Each finding below names
 the failing case, its severity, the fix taken in the design and the bench or
 run that covers it. A covering bench in a later part is named as such, and
 its item stands in the pending list until it exists.
@@ -137,12 +138,13 @@ The second review worked two further cases through the plan. Both held.
        1.08 V stack, and a device wide enough to carry it puts far more
        than 5 fF on ``b``.
      - serious
-     - M2C was made 16 um wide, and ``b`` is held near the first
-       inverter's trip by a resistive load, so the wide drain costs less
-       delay. The stack still does not fit at ``ss_cold`` (the ``vcn``
-       feed leaves saturation), which stays open for the corner work.
-     - ``delay`` (``cb_ff``); project row ``cascode_headroom`` on the
-       ``rin`` bench, listed as pending.
+     - ``b`` is held near the first inverter's trip by a resistive load, so
+       a wide M2C costs less delay. The stack was then lowered (R3.2): the
+       stage runs at 20 uA, M1 is wider and M2C is 2 um long, where the
+       threshold is lower, so ``vcn`` stays 0.2 V below ``vdd`` at
+       ``ss_cold``.
+     - ``delay``; project row ``cascode_headroom`` on the ``rin`` bench;
+       ``saturation`` prints the device capacitance on ``b``.
    * - R2.2
      - Stepping 1 uA about the channel's own trip point hides the
        overdrive that a 200 nA residual offset takes from one edge.
@@ -151,3 +153,99 @@ The second review worked two further cases through the plan. Both held.
        it 0.8 uA on the other, so the row holds for every calibrated
        channel.
      - ``delay``.
+
+4 Review of the first landing
+=============================
+
+The landed channel was run and read device by device. Its findings are listed
+in the table below, with the fix taken in the corner and layout work. The
+figures in the last column come from the sign-off run named in the README,
+on the extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The untrimmed offset with the shunt does not fit the trim range at
+       ``ff_hot`` (mean 3.97 uA, sigma 0.74 uA), so samples settle on
+       code 63 and miss the residual row.
+     - serious
+     - The systematic offset was removed at its causes (R3.2), and the
+       DAC's fixed sink is 22.5 LSB instead of 31.5 LSB. The 9 LSB
+       difference stands for the column shunt's current and centres the
+       range on the need.
+     - ``residual_offset`` at 20 samples; project row ``trim_coverage``
+       (mean plus and minus three sigma of ``calibrate.untrimmed_na``
+       within 90 % of 31.5 LSB).
+   * - R3.2
+     - The replica closes on ``vcg`` with its cascodes at other drain
+       voltages than the real stage, the gain chain trips 36 mV from its
+       replica level, and M2 and M3 run at or below their saturation
+       voltage.
+     - serious
+     - An amplifier holds the replica's upper node at the trip level of a
+       copy of the first gain stage. Stages 2 and 3 of the gain chain are
+       copies of stage 1. The stage current is 20 uA, with M1, M2C and M3
+       resized, and ``vbpc`` comes from a self-biased PMOS cascode on an
+       rppd resistor.
+     - project rows ``nominal_offset`` (``rin``), ``saturation_margin``
+       (``saturation``, schematic devices, DC), ``cascode_headroom``.
+   * - R3.3
+     - The untrimmed sigma is 0.72 to 0.74 uA against 0.38 uA planned.
+     - serious
+     - M1, M3 and their replicas have larger areas, drawn common-centroid
+       with dummies, and the range is centred (R3.1). The first gain
+       stage's mismatch to its replica remains a large share, through the
+       20 kohm load on ``b``.
+     - ``untrimmed_offset`` and ``trim_coverage`` at 20 samples.
+   * - R3.4
+     - The trim step is 136 to 156 nA, because ``ibn`` is copied through
+       unequal fingers and drain voltages.
+     - serious
+     - The input mirror is a self-biased cascode, every ``vbp`` copy uses
+       the same 6 um finger at 2 uA, and the DAC regulates the drain of its
+       own PMOS feed.
+     - project row ``trim_step`` (``converge.lsb_na``, 119 to 131 nA).
+   * - R3.5
+     - Neither the DAC's regulated sink nor the replica loop is shown
+       stable, and the start-up time is not stated.
+     - minor
+     - Both DAC regulators and the replica loop have step benches. The
+       replica loop has a 5 pF gate capacitor on ``vcg`` as its dominant
+       pole.
+     - project rows ``dac_sink_loop``, ``dac_feed_loop`` (``dac_loop``)
+       and ``replica_loop``; ``dac_loop`` prints ``settle_us``.
+   * - R3.6
+     - The buffered FSM lines read as complements (``cal_b``).
+     - minor
+     - They are named ``cal_buf``, ``round_buf`` and ``code0_buf`` to
+       ``code5_buf``.
+     - reading of ``tekcmp_channel``.
+   * - R3.7
+     - No bench sees noise, and the last decisions can be flipped by it.
+     - serious
+     - The ``noise`` bench estimates the input noise from ``.noise`` at the
+       trip and checks that rhigh makes noise. ``calibrate`` injects a
+       seeded Gaussian current at 16 pA/rtHz during calibration.
+     - ``noise`` (``noise_estimate``, ``resistor_noise``);
+       ``residual_offset`` with the noise injected.
+   * - R3.8
+     - The fixed sink's regulator runs at three times the reference finger
+       density, so the sink is 3 to 5 % heavy.
+     - serious
+     - The regulator runs four fingers on a 250 nA load, the reference
+       density.
+     - project row ``dac_sink_error`` (``dac_loop``, within 0.25 LSB).
+   * - R3.9
+     - The half-LSB sink is opened at release rather than steered.
+     - minor
+     - It is steered to the dump node through a complementary switch.
+     - ``channel`` decides a column 1 uA above the threshold at the first
+       clock edge after release.
+

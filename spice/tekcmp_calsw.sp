@@ -19,8 +19,8 @@ XMDN  ical  calb  dump vss  sg13_lv_nmos w=2u   l=0.3u  as=0.68p ad=0.68p ps=4.6
 XMDP  ical  cal   dump vdd  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * dump diode
-* M1 at a third of its width holds ical near v(in) at 10 uA in both states
-XMD   dump  dump  vss  vss  sg13_lv_nmos w=4u   l=2u   as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* M1 at half its width holds ical near v(in) at 10 uA in both states
+XMD   dump  dump  vss  vss  sg13_lv_nmos w=12u  l=2u   ng=4 as=3.18p ad=2.28p ps=14.12u pd=1.52u
 
 * wire loads
 XCI   ical  vss   cparasitic c=3f

@@ -6,19 +6,19 @@
 + code3 code4 code5 cmp dout vdd vss
 
 * fsm input buffers
-xbcal  cal_b   cal   vdd vss sg13g2_buf_1
-xbrnd  round_b round vdd vss sg13g2_buf_1
-xbc0   code0_b code0 vdd vss sg13g2_buf_1
-xbc1   code1_b code1 vdd vss sg13g2_buf_1
-xbc2   code2_b code2 vdd vss sg13g2_buf_1
-xbc3   code3_b code3 vdd vss sg13g2_buf_1
-xbc4   code4_b code4 vdd vss sg13g2_buf_1
-xbc5   code5_b code5 vdd vss sg13g2_buf_1
+xbcal  cal_buf   cal   vdd vss sg13g2_buf_1
+xbrnd  round_buf round vdd vss sg13g2_buf_1
+xbc0   code0_buf code0 vdd vss sg13g2_buf_1
+xbc1   code1_buf code1 vdd vss sg13g2_buf_1
+xbc2   code2_buf code2 vdd vss sg13g2_buf_1
+xbc3   code3_buf code3 vdd vss sg13g2_buf_1
+xbc4   code4_buf code4 vdd vss sg13g2_buf_1
+xbc5   code5_buf code5 vdd vss sg13g2_buf_1
 
 * analog path
 xcore  in b ith ibias ibn vdd vss tekcmp_core
-xcalsw ical in cal_b vdd vss tekcmp_calsw
-xdac   in ibn round_b code0_b code1_b code2_b code3_b code4_b code5_b vdd vss tekcmp_trimdac
+xcalsw ical in cal_buf vdd vss tekcmp_calsw
+xdac   in ibn round_buf code0_buf code1_buf code2_buf code3_buf code4_buf code5_buf vdd vss tekcmp_trimdac
 xgain  b cmp vdd vss tekcmp_gain
 
 * sampling flip-flop

@@ -21,7 +21,7 @@ XP1  stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28
 * Input load
 * -----------------------------------------------------------------------------
 
-* b is tied through about 50 kohm to a replica of stage 1 biased at its own
+* b is tied through about 20 kohm to a replica of stage 1 biased at its own
 * trip. A 1 uA step then moves b by only a few tens of mV, so neither cascode
 * of the comparator stage leaves saturation and the step is resolved at the
 * RC of b rather than by slewing out of triode. The replica's mismatch to
@@ -29,21 +29,21 @@ XP1  stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28
 * removes.
 XN1R vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ equal to XN1
 XP1R vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
-XRL  b      vref vss rhigh w=0.5u l=17u $ 35 squares of rhigh, about 50 kohm at tt
+XRL  b      vref vss rhigh w=0.5u l=7u  $ 15 squares, about 20 kohm at tt; with the drawn core's 55 fF on b, 50 kohm gave 12.6 ns at ss_cold
 
 * -----------------------------------------------------------------------------
 * Stage 2
 * -----------------------------------------------------------------------------
 
-XN2 stage2 stage1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ smallest load on stage1
-XP2 stage2 vss    vdd vdd sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 3.5 uA at ss_cold, sets the rising-b delay
+XN2 stage2 stage1 vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ equal to XN1, so the chain trips where stage 1 sits at its replica level
+XP2 stage2 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
 
 * -----------------------------------------------------------------------------
 * Stages 3 and 4, output
 * -----------------------------------------------------------------------------
 
-XN3 stage3 stage2 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ smallest load on stage2
-XP3 stage3 stage2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ smallest load on stage2
+XN3 stage3 stage2 vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a third copy of stage 1, so the CMOS trip of stage 4 is divided by three stage gains
+XP3 stage3 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
 
 XN4 cmp stage3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice stage 3, drives 5 fF and the flip-flop D pin
 XP4 cmp stage3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for matched cmp edges

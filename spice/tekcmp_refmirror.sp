@@ -13,8 +13,4 @@ XMR1  r1   ith   vss  vss  sg13_lv_nmos w=10u l=2.5u ng=2 as=3.4p  ad=1.9p ps=16
 * output side
 XMR2C out  vcas  r2   vss  sg13_lv_nmos w=10u l=0.5u ng=4 as=2.05p ad=1.9p ps=14.1u  pd=11.9u
 XMR2  r2   ith   vss  vss  sg13_lv_nmos w=10u l=2.5u ng=2 as=3.4p  ad=1.9p ps=16.68u pd=10.38u
-
-* wire loads
-XCG   ith  vss   cparasitic c=3f
-
 .ends tekcmp_refmirror

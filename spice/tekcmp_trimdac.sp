@@ -17,7 +17,7 @@ XMC     out     vbpc    src     vdd  sg13_lv_pmos w=1u    l=1u          as=0.34p
 * -----------------------------------------------------------------------------
 .subckt tekcmp_trimdac in ibn round code0 code1 code2 code3 code4 code5 vdd vss
 
-* code inverters for the dump switches
+* code and round inverters for the dump switches
 XMIN0   codeb0  code0   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ minimum inverter, loads only one switch gate
 XMIP0   codeb0  code0   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIN1   codeb1  code1   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -30,6 +30,8 @@ XMIN4   codeb4  code4   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p
 XMIP4   codeb4  code4   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIN5   codeb5  code5   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP5   codeb5  code5   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMINR   roundb  round   vss     vss  sg13_lv_nmos w=0.5u  l=0.13u       as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ drives the half-LSB dump switch
+XMIPR   roundb  round   vdd     vdd  sg13_lv_pmos w=1u    l=0.13u       as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * steering switches
 * NMOS switches with L=0.3 um have a lower threshold than minimum length, so
@@ -124,34 +126,40 @@ XU5_30  steer5  vbp     vbpc    vdd  tekcmp_trimdac_unit
 XU5_31  steer5  vbp     vbpc    vdd  tekcmp_trimdac_unit
 
 * dump node
-* Two units keep current in the dump diode at code 63, so the node stays near
-* the level of in and the off switches do not leak at ff_hot.
-XUK0    dump    vbp     vbpc    vdd  tekcmp_trimdac_unit
-XUK1    dump    vbp     vbpc    vdd  tekcmp_trimdac_unit
-XMDMP   dump    dump    vss     vss  sg13_lv_nmos w=2u    l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u                      $ sits near in (0.34 V at 4 uA, tt)
+* The keep-alive source holds the dump diode high enough at code 63 that the
+* half-LSB sink stays saturated while it is steered here. It needs no
+* matching, so it is one short device rather than a row of units on vbp.
+XMKS    keep    vbp     vdd     vdd  sg13_lv_pmos w=4u    l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u                      $ about 1.6 uA; 13 units would add 220 um2 of gate to vbp
+XMKC    dump    vbpc    keep    vdd  sg13_lv_pmos w=4u    l=1u          as=1.36p ad=1.36p ps=8.68u pd=8.68u                      $ cascode, keeps the feed off the dump level
+XMDMP   dump    dump    vss     vss  sg13_lv_nmos w=2u    l=1u          as=0.68p ad=0.68p ps=4.68u pd=4.68u                      $ must stay low enough that bit 5 still dumps at ss_cold
 
 * NMOS reference, 2 uA from ibn
-* Every NMOS current is built from half-LSB fingers (1u/4u bottom, 2u/2u
+* Every NMOS current is built from half-LSB fingers (1u/4u bottom, 2 um wide
 * cascode), so the ratios are finger counts.
 XMNRC   ibn     ibn     vbn     vss  sg13_lv_nmos w=64u   l=2u    ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u                  $ cascode diode, 32 fingers, sets the cascode gates
 XMNRB   vbn     vbn     vss     vss  sg13_lv_nmos w=32u   l=4u    ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u                    $ weak inversion, low vbn leaves headroom for the sinks
 
-* fixed sink, 31.5 LSB
-* The cascode gate is regulated by XMNFA, which holds xfix at vbn because it
-* runs at the finger density of XMNRB. A plain cascode gave only 5 to 20 Mohm.
-XMNFC   in      vreg    xfix    vss  sg13_lv_nmos w=126u  l=1u    ng=63 as=24.24p ad=24.24p ps=152.24u pd=152.24u                $ 63 cascode fingers, saturated down to 0.25 V at ff_hot; L of 1 um halves the gate charge on vreg
-XMNFB   xfix    vbn     vss     vss  sg13_lv_nmos w=63u   l=4u    ng=63 as=12.12p ad=12.12p ps=88.24u pd=88.24u                  $ 63 half-LSB fingers
-XMNFA   vreg    xfix    vss     vss  sg13_lv_nmos w=4u    l=4u    ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u                      $ regulator, 4 fingers at the reference density
-* Six units charge vreg after power-up in about 1 us. Two gave 3 us.
-XUA0    vreg    vbp     vbpc    vdd  tekcmp_trimdac_unit                                                                  $ 750 nA regulator load
+* fixed sink, 23 LSB
+* The offset-binary zero of 31.5 LSB is reduced by 8.5 LSB (1.0625 uA), which
+* centre the trim range on the column shunt's current (v(in) of 0.23 to
+* 0.36 V on 200 kohm) together with the core's own offset over the corners.
+* The net current into in at code c is then (c - 23) LSB with round low, and
+* half an LSB less with round high.
+* XMNFA regulates the cascode gate and holds xfix at vbn, because it runs at
+* the finger density of XMNRB. A plain cascode gave only 5 to 20 Mohm.
+XMNFC   in      vreg    xfix    vss  sg13_lv_nmos w=92u   l=1u    ng=46 as=17.9p  ad=17.5p  ps=29.7u  pd=17.5u                   $ 46 cascode fingers; L of 1 um keeps the gate charge on vreg small
+XMNFB   xfix    vbn     vss     vss  sg13_lv_nmos w=46u   l=4u    ng=46 as=8.7p  ad=8.4p  ps=27.4u  pd=17.5u                     $ 46 half-LSB fingers
+XMNFA   vreg    xfix    vss     vss  sg13_lv_nmos w=4u    l=4u    ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u                      $ regulator, 4 fingers for the 250 nA load, the reference density
+* Two units keep the loop's unity-gain frequency well below the pole at xfix.
+* Six units on twelve fingers rang. The DAC's start-up is set by vbp, not by
+* vreg.
+XUA0    vreg    vbp     vbpc    vdd  tekcmp_trimdac_unit                                                                  $ 250 nA regulator load
 XUA1    vreg    vbp     vbpc    vdd  tekcmp_trimdac_unit
-XUA2    vreg    vbp     vbpc    vdd  tekcmp_trimdac_unit
-XUA3    vreg    vbp     vbpc    vdd  tekcmp_trimdac_unit
-XUA4    vreg    vbp     vbpc    vdd  tekcmp_trimdac_unit
-XUA5    vreg    vbp     vbpc    vdd  tekcmp_trimdac_unit
 
 * round sink, 0.5 LSB
+* The sink is steered, not opened, so its cascode stays on when round falls.
 XMNHS   in      round   hsw     vss  sg13_lv_nmos w=0.3u  l=0.3u        as=0.102p ad=0.102p ps=1.28u pd=1.28u                    $ same switch as bits 0 to 3
+XMNHD   dump    roundb  hsw     vss  sg13_lv_nmos w=0.3u  l=0.3u        as=0.102p ad=0.102p ps=1.28u pd=1.28u                    $ twin of XMNHS on the dump side
 XMNHC   hsw     ibn     xhalf   vss  sg13_lv_nmos w=2u    l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u                      $ one cascode finger
 XMNHB   xhalf   vbn     vss     vss  sg13_lv_nmos w=1u    l=4u          as=0.34p ad=0.34p ps=2.68u pd=2.68u                      $ one half-LSB finger
 
@@ -159,8 +167,16 @@ XMNHB   xhalf   vbn     vss     vss  sg13_lv_nmos w=1u    l=4u          as=0.34p
 * Sixteen units form the PMOS diode, so vbp copies the unit operating point.
 * The 2 uA through it discharges the gates of every unit after power-up, so
 * it sets how soon the DAC settles.
-XMNPC   vbp     ibn     xpb     vss  sg13_lv_nmos w=64u   l=2u    ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u                  $ 2 uA into the PMOS diode, 32 fingers
-XMNPB   xpb     vbn     vss     vss  sg13_lv_nmos w=32u   l=4u    ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u
+* XMNPB copies XMNRB only with its drain at vbn. An ibn-gated cascode left
+* xpb high, because XMNRC runs at a far lower drain voltage than its copy,
+* and the LSB came out heavy at ff_hot. XMNPA regulates xpb as XMNFA does
+* xfix, so the LSB and the fixed sink carry the same small copy error.
+XMNPC   vbp     vregp   xpb     vss  sg13_lv_nmos w=64u   l=1u    ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u                  $ 2 uA into the PMOS diode, 32 fingers as in XMNFC
+XMNPB   xpb     vbn     vss     vss  sg13_lv_nmos w=32u   l=4u    ng=32 as=6.38p ad=6.08p ps=46.76u pd=44.16u                    $ 32 half-LSB fingers
+XMNPA   vregp   xpb     vss     vss  sg13_lv_nmos w=4u    l=4u    ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u                      $ regulator, 4 fingers for the 250 nA load, the reference density
+* The load hangs on vbpc, which ibn sets directly. A load on vbp would leave
+* the loop with no current at power-up.
+XMPPL   vregp   vbpc    vdd     vdd  sg13_lv_pmos w=0.5u  l=8u          as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ copy of XMPCD, 250 nA
 XUR0    vbp     vbp     vbpc    vdd  tekcmp_trimdac_unit
 XUR1    vbp     vbp     vbpc    vdd  tekcmp_trimdac_unit
 XUR2    vbp     vbp     vbpc    vdd  tekcmp_trimdac_unit
@@ -184,11 +200,12 @@ XMNQB   xpc     vbn     vss     vss  sg13_lv_nmos w=4u    l=4u    ng=4  as=1.06p
 XMPCD   vbpc    vbpc    vdd     vdd  sg13_lv_pmos w=0.5u  l=8u          as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ long diode, gives the unit source 0.21 to 0.25 V
 
 * wire loads
-XCvbp     vbp     vss     cparasitic c=20f                                                                                       $ runs past 75 units
-XCvbpc    vbpc    vss     cparasitic c=20f                                                                                       $ runs past 75 units
+XCvbp     vbp     vss     cparasitic c=20f                                                                                       $ runs past 81 units
+XCvbpc    vbpc    vss     cparasitic c=20f                                                                                       $ runs past 81 units
 XCvbn     vbn     vss     cparasitic c=10f
 XCibn     ibn     vss     cparasitic c=10f
 XCvreg    vreg    vss     cparasitic c=5f
+XCvregp   vregp   vss     cparasitic c=5f
 XCdump    dump    vss     cparasitic c=10f
 XCcode0   code0   vss     cparasitic c=5f
 XCcode1   code1   vss     cparasitic c=5f
@@ -203,4 +220,5 @@ XCcodeb3  codeb3  vss     cparasitic c=5f
 XCcodeb4  codeb4  vss     cparasitic c=5f
 XCcodeb5  codeb5  vss     cparasitic c=5f
 XCround   round   vss     cparasitic c=5f
+XCroundb  roundb  vss     cparasitic c=5f
 .ends

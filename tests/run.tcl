@@ -7,6 +7,7 @@
 set tests {
     fsm   {vvp -N build/fsm/tekcmp_cal_fsm_tb.vvp}
     rules {python3 tests/rules/test_rules.py}
+    core  {python3 tests/layout/core_rules.py}
 }
 
 set passed 0

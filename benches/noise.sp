@@ -1,0 +1,62 @@
+noise: input-referred noise of the channel at the trip point
+* =============================================================================
+* noise.sp    Input-referred noise at the trip, and a resistor noise check
+* =============================================================================
+
+.param usefsm = 0
+.include common/fsm_cosim.sp
+.include common/rig.sp
+.param code_static = 32 round_static = 1 cal_static = 0
+
+* KLU gives wrong .noise results in this ngspice.
+.option sparse
+
+icol    col_ref 0 dc 10u ac 1
+xcol    col_src col_ref vddb tb_isource_fast
+vcol    col_src in 0
+rsh     in 0 200k
+csh     in 0 100f
+vrst    rst_n 0 {vdd}
+
+* kit poly resistor alone, and an ideal one for its thermal noise
+irtest  vdd rtest dc 1u ac 1
+xrtest  rtest 0 0 rhigh w=0.5u l=17u
+iridl   vdd ridl dc 1u ac 1
+rridl   ridl 0 50k
+
+.control
+* trip point, then noise from the column source to b
+dc icol 4u 18u 0.01u
+meas dc trip when v(cmp)=v(half)
+alter icol dc = $&trip
+op
+noise v(xdut.b) icol dec 20 1k 20g
+let onoise_uv = onoise_total * 1e6
+setplot noise1
+* The spectra are densities, so their ratio is the transimpedance.
+let gain_low = onoise_spectrum[0] / inoise_spectrum[0]
+* 20 points a decade from 1 kHz, so index 60 is 1 MHz
+let inoise_density_pa = inoise_spectrum[60] * 1e12
+print gain_low inoise_density_pa
+set gain_value = $&gain_low
+setplot noise2
+let inoise_na = onoise_total / $gain_value * 1e9
+print onoise_uv inoise_na
+
+* The kit resistor's noise at 100 MHz, where flicker noise is gone, against
+* an ideal 50 kohm resistor scaled to its value. Index 20 is 100 MHz.
+op
+let r_ohm = v(rtest) / 1u
+set r_value = $&r_ohm
+noise v(rtest) irtest dec 10 1meg 1g
+setplot noise3
+let rnoise = onoise_spectrum[20]
+set rnoise_value = $&rnoise
+noise v(ridl) iridl dec 10 1meg 1g
+setplot noise5
+let ideal = onoise_spectrum[20] * sqrt($r_value / 50e3)
+let rhigh_noise_ratio = $rnoise_value / ideal
+let r_kohm = $r_value / 1e3
+print r_kohm rhigh_noise_ratio
+.endc
+.end

@@ -9,27 +9,41 @@ its own offset at start-up with a 6-bit successive-approximation search.
 The comparator is a common-gate current comparator. A diode-connected NMOS
 (M1) holds the column node `in` at low impedance, a wide common-gate NMOS (M2)
 with its source on `in` turns the current difference into a swing on node
-`b`, and a cascoded PMOS current source (M3) loads it. Node `b` is tied
-through a 50 kohm poly resistor to a replica of the first gain stage, which
+`b`, and a cascoded PMOS current source (M3, 20 uA) loads it. Node `b` is tied
+through a 20 kohm poly resistor to a replica of the first gain stage, which
 keeps it within tens of millivolts of the trip, so both cascodes stay
-saturated. Four ratioed and CMOS stages square `b` into `cmp`, which a kit
-flip-flop samples into `dout`. A replica of M1, M2 and their cascodes sets the
-common-gate bias, a wide-swing cascode mirror draws the threshold from `in`,
-and a bipolar trim DAC of +-3.94 uA in 125 nA steps cancels the column shunt's
-current and the comparator's own offset.
+saturated. Three identical ratioed stages and one CMOS stage square `b` into
+`cmp`, which a kit flip-flop samples into `dout`. A replica of M1, M2, M3 and
+their cascodes sets the common-gate bias `vcg`. A small amplifier holds the
+replica's upper node at the trip level of a copy of the first gain stage, so
+the replica sees the drain voltages of the real stage at the decision. A
+wide-swing cascode mirror draws the threshold from `in`, and a bipolar trim
+DAC in 125 nA steps cancels the column shunt's current and the comparator's
+own offset.
+
+The core (comparator stage, threshold mirror and bias generator) is drawn by
+`layout/tekcmp_core.py` in common-centroid with dummies, and every bench
+simulates its extracted netlist. The trim DAC, the calibration switch and the
+gain stage stay schematic.
 
 ## 1 Block diagram
 
 ```
           ith --> refmirror ------+ sinks 10 uA                       vdd
-                                  |                                    | M3 30 uA, M3C
+                                  |                                    | M3 20 uA, M3C
  column ------------------------- in --> M1 (diode)                    b --+--> gain (4 stages) --> cmp --> DFF --> dout
  (0-20 uA || 200 kohm || 100 fF)  |                                    |   |
-          ical --> calsw ---------+       M2 source on in, gate vcg    M2C  +-- 50 kohm -- stage-1 replica
-          trimdac ----------------+ (c - 31.5) x 125 nA, half-LSB round sink
-          ibias --> biasgen --> vbp, vbpc, vcg, vcn (replica), vcas, DAC bias
+          ical --> calsw ---------+       M2 source on in, gate vcg    M2C  +-- 20 kohm -- stage-1 replica
+          trimdac ----------------+ (c - 22.5) x 125 nA, half-LSB round sink
+          ibias --> biasgen --> vbp, vbpc, vcg (replica loop), vcn, vcas, ibn
   tekcmp_cal_fsm (SystemVerilog): rst_n, clk, dout --> cal, round, code[5:0], col_en, done
 ```
+
+The trim current of code c is (c - 31.5) x 125 nA about the offset-binary
+zero, as the search expects. The DAC's fixed sink is 9 LSB (1.125 uA) smaller
+than that zero, which stands for the middle of the column shunt's current over
+the corners, so the net current into `in` is (c - 22.5) LSB with `round` low
+and half an LSB less with `round` high.
 
 Each block is one hand-written SPICE subcircuit in `spice/`, and the FSM is
 `rtl/tekcmp_cal_fsm.sv`. The blocks are listed below.
@@ -38,11 +52,11 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and the FSM is
 |---|---|---|
 | Comparator stage | `tekcmp_cgc` | M1, M2, M2C, M3C, M3 |
 | Threshold mirror | `tekcmp_refmirror` | wide-swing cascode NMOS mirror, 1:1 |
-| Bias generator | `tekcmp_biasgen` | `ibias` diode, PMOS reference, replica of the comparator stage, cascode and DAC biases |
-| Core | `tekcmp_core` | the three blocks above |
+| Bias generator | `tekcmp_biasgen` | self-biased NMOS and PMOS cascode references on rppd, replica of the comparator stage with its amplifier and 5 pF compensation, cascode gates, `ibn` for the DAC |
+| Core | `tekcmp_core` | the three blocks above, drawn |
 | Calibration switch | `tekcmp_calsw` | transmission gates steering `ical` to `in` or to a dump diode |
-| Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 31.5 LSB regulated sink, half-LSB round sink |
-| Gain stage | `tekcmp_gain` | two ratioed and two CMOS stages, stage-1 replica and load resistor on `b` |
+| Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 22.5 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed |
+| Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, stage-1 replica and load resistor on `b` |
 | Channel | `tekcmp_channel` | all of the above, `sg13g2_dfrbpq_1`, `sg13g2_buf_1` on every FSM input |
 | Calibration FSM | `tekcmp_cal_fsm` | 2 settling cycles, six bits of five cycles, release: 33 cycles |
 

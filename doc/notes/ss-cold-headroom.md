@@ -21,3 +21,10 @@ ss_cold by roughly 0.1 V. The design was continued at tt. The corner work
 must lower the stack (a wider or lower-threshold M2C, a smaller M2 drain-source
 voltage, or a lower v(in) at ss_cold) and generate `vbpc` so that it tracks
 M3 across corners.
+
+The stack was lowered in the corner work. The stage current went from 30 to
+20 uA, M1 was widened to 24 um by 2 um, M2C became 48 um by 2 um, where the
+threshold is lower, and M3 became 60 um by 1.5 um (W/L of 40). The `vcn` margin
+is then 0.204 V at ss_cold, and the systematic offset is within 0.3 uA at all
+three corners (operating points of the nominal sample, schematic core, and the
+`rin` bench on the extracted core).
