@@ -82,8 +82,10 @@ crossings: rtl layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
-	    -j 6 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
-	  echo "$$corner: exit $$?"; grep '^row' build/crossings/$$corner.log; \
+	    -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(CROSSINGS); do \
+	  echo "== $$corner"; grep -E '^(row|[a-z_]+ $$corner:)' build/crossings/$$corner.log; \
 	done
 
 clean:

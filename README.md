@@ -92,28 +92,44 @@ the datasheet and the planted faults are still to come.
 ## 3 Use
 
 The channel bench at the typical corner (power-up, calibration with the FSM
-in co-simulation, then 18 decisions) is the main job:
+in co-simulation, then 19 decisions) is the main job:
 
     make channel
 
-The tests, which build everything from source, run the FSM's Icarus test and
-then the sign-off on every configuration in `signoff/`:
+The tests build everything from source, including the core's GDS, run the
+FSM's Icarus test, the rule script's tests and the drawn core's rule figures,
+and then the sign-off on every configuration in `signoff/`:
 
     make test
 
-The channel needs its bias to settle for 2 us after the supply is up before
-`rst_n` is released, because the trim DAC's unit sources share one large gate
-node.
+The channel needs its bias to settle for 6 us after the supply is up before
+`rst_n` is released. The replica amplifier charges its 5 pF compensation on
+`vcg` with about 1 uA, which takes 5.3 us at ss_cold to settle within 0.3 mV
+(start-up transient of the `replica_loop` deck, extracted core). The trim DAC
+settles within half an LSB in 1.9 to 2.3 us (`dac_loop`, schematic).
+
+Other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into `build/layout/tekcmp_core.gds` |
+| `make plots` | remakes the committed picture of the layout, `doc/plots/tekcmp_core_layout.png` |
+| `make crossings` | runs each block's shortest bench at four corner crossings, a record outside CI (see `doc/crossings.rst`) |
+| `make dac-dnl` | trim DAC linearity over 10 mismatch samples at tt, outside CI |
 
 ## 4 Tools
 
 The project needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, GNU
-make, tclsh, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
-command installed on this machine. `signoff run` ends with one verdict line.
-Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing
-item is listed in `signoff/pending`, and `SIGNOFF FAIL` fails CI.
+make, tclsh, KLayout with the kit's PCells, Python 3 with KLayout's `klayout`
+module (from PyPI, installed by `.ci/run` where it is missing), the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this
+machine. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`, and `SIGNOFF FAIL` fails CI.
 
 Measurements are `meas` statements inside the ngspice decks in `benches/`.
-The project has no post-processing script. `benches/trimdac_dnl.sp` is a
-block bench of the DAC that no row uses. It runs with
-`make dac-dnl` (the typical corner, 10 mismatch samples).
+The layout rule script `layout/rules.py` measures two of the kit's rules on the
+drawn GDS (LU.b, and the space beside wide lines). `signoff` runs a command
+bench only when it reads a netlist, which the rule script does not, so its
+three rows stay open in `signoff/pending` and `tests/layout/core_rules.py`
+holds the same figures to the same limits in `make test`.
