@@ -29,7 +29,7 @@ XMIBNB  ibnb   ibnb   0      0  sg13_lv_nmos w=32u l=4u ng=32 as=6.38p ad=6.08p 
 * -----------------------------------------------------------------------------
 
 xcore   in b ith ibias ibn vdd 0 tekcmp_core
-xgain   b cmp vdd 0 tekcmp_gain
+xgain   b cmp 0 vdd 0 tekcmp_gain
 
 * column source without its shunt
 icol    col_ref 0 0

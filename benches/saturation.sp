@@ -40,7 +40,7 @@ xdac    in ibn round zero zero zero zero zero code5 vdd 0 tekcmp_trimdac
 xcalsw  ical in cal vdd 0 tekcmp_calsw
 iical   ical_ref 0 10u
 xical   ical ical_ref vdd tb_isource
-xgain   b cmp vdd 0 tekcmp_gain
+xgain   b cmp cal vdd 0 tekcmp_gain
 
 * column
 icol    col_ref 0 0

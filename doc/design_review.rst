@@ -232,7 +232,10 @@ on the extracted core unless the row says otherwise.
      - serious
      - The ``noise`` bench estimates the input noise from ``.noise`` at the
        trip and checks that rhigh makes noise. ``calibrate`` injects a
-       seeded Gaussian current at 16 pA/rtHz during calibration.
+       seeded Gaussian current at 16 pA/rtHz during calibration. With it, 3
+       of 20 samples at ``ss_cold`` missed the residual row, so a 0.5 pF MIM
+       capacitor is switched onto ``b`` while ``cal`` is high, which narrows
+       the bandwidth of every calibration decision about tenfold.
      - ``noise`` (``noise_estimate``, ``resistor_noise``);
        ``residual_offset`` with the noise injected.
    * - R3.8

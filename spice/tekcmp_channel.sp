@@ -19,7 +19,7 @@ xbc5   code5_buf code5 vdd vss sg13g2_buf_1
 xcore  in b ith ibias ibn vdd vss tekcmp_core
 xcalsw ical in cal_buf vdd vss tekcmp_calsw
 xdac   in ibn round_buf code0_buf code1_buf code2_buf code3_buf code4_buf code5_buf vdd vss tekcmp_trimdac
-xgain  b cmp vdd vss tekcmp_gain
+xgain  b cmp cal_buf vdd vss tekcmp_gain
 
 * sampling flip-flop
 xff    dout clk cmp rst_n vdd vss sg13g2_dfrbpq_1

@@ -2,7 +2,7 @@
 * tekcmp_gain.sp    Gain chain squaring node b into cmp
 * =============================================================================
 
-.subckt tekcmp_gain b cmp vdd vss
+.subckt tekcmp_gain b cmp cal vdd vss
 
 * -----------------------------------------------------------------------------
 * Stage 1, input
@@ -30,6 +30,21 @@ XP1  stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28
 XN1R vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ equal to XN1
 XP1R vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
 XRL  b      vref vss rhigh w=0.5u l=7u  $ 15 squares, about 20 kohm at tt; with the drawn core's 55 fF on b, 50 kohm gave 12.6 ns at ss_cold
+
+* -----------------------------------------------------------------------------
+* Calibration bandwidth
+* -----------------------------------------------------------------------------
+
+* While cal is high, 0.5 pF hangs on b through a transmission gate, which
+* slows b about tenfold. A calibration decision then sees about a third of the
+* input noise, and still settles in the 145 ns that each bit allows. At the
+* full bandwidth, noise flipped the bit-1 decision of 3 in 20 samples at
+* ss_cold and left 230 to 270 nA.
+XNCI calb   cal  vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ cal complement
+XPCI calb   cal  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNCS b      cal  bcal vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ small, to keep its junction and charge off b
+XPCS b      calb bcal vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ passes b near 0.7 V where the NMOS half is weak at ss_cold
+XCCAL bcal  vss  cap_cmim w=18u l=18u
 
 * -----------------------------------------------------------------------------
 * Stage 2

@@ -56,7 +56,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and the FSM is
 | Core | `tekcmp_core` | the three blocks above, drawn |
 | Calibration switch | `tekcmp_calsw` | transmission gates steering `ical` to `in` or to a dump diode |
 | Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 22.5 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed |
-| Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, stage-1 replica and load resistor on `b` |
+| Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, stage-1 replica and load resistor on `b`, 0.5 pF MIM switched onto `b` while `cal` is high |
 | Channel | `tekcmp_channel` | all of the above, `sg13g2_dfrbpq_1`, `sg13g2_buf_1` on every FSM input |
 | Calibration FSM | `tekcmp_cal_fsm` | 2 settling cycles, six bits of five cycles, release: 33 cycles |
 
