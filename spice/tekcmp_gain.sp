@@ -42,9 +42,14 @@ XRL  b      vref vss rhigh w=0.5u l=7u  $ 15 squares, about 20 kohm at tt; with 
 * ss_cold and left 230 to 270 nA.
 XNCI calb   cal  vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ cal complement
 XPCI calb   cal  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNCS b      cal  bcal vss sg13_lv_nmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ small, to keep its junction and charge off b
-XPCS b      calb bcal vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ passes b near 0.7 V where the NMOS half is weak at ss_cold
+XNCS b      cal  bcal vss sg13_lv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ 0.5 um long, so its leakage off does not hang the capacitor on b at ff_hot
+XPCS b      calb bcal vdd sg13_lv_pmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ passes b near 0.7 V where the NMOS half is weak at ss_cold
 XCCAL bcal  vss  cap_cmim w=18u l=18u
+* While cal is low the capacitor is held at vss, so it never floats. Holding
+* it at vref instead loaded the far end of the load resistor and cost 1.8 ns
+* at ff_hot. When calibration starts, b recovers from the charge sharing
+* through the load resistor within about 50 ns, before the first decision.
+XNCH bcal   calb vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * -----------------------------------------------------------------------------
 * Stage 2

@@ -62,32 +62,45 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and the FSM is
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/tekcmp.toml` on 2026-12-25,
-simulated on the schematic (no layout is drawn yet). Offsets under mismatch
-use 10 fixed-seed samples at each corner. All figures are from one run, made
-by `make test` from a fresh clone.
+The figures below come from `signoff run signoff/tekcmp.toml` in a fresh-clone
+run of `.ci/run` on 2026-12-25 (commit f607371), with the core extracted from
+its drawn layout and the trim DAC, calibration switch and gain stage
+schematic. Offsets under mismatch use 20 fixed-seed samples at each corner,
+and `calibrate` injects the channel's input noise during calibration. After
+that run, the capacitor that narrows the bandwidth during calibration was given
+a hold switch to vss. The rows marked with an asterisk come from `signoff sim`
+runs of that final design (extracted core), and the others were not run again.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Wrong decisions after calibration | 0 | 0 | 0 | 0 | `channel`, schematic |
-| Calibration cycles | at most 40 | 33 | 33 | 33 | `channel`, schematic |
-| Supply power while comparing | at most 400 uW | 185.9 uW | | | `channel`, schematic |
-| Residual offset, worst of 10 samples | at most 200 nA | 73.2 nA | 58.1 nA | 129.9 nA | `calibrate`, schematic |
-| Untrimmed offset, code 32, shunt included | reported | -978 to 4948 nA over all 30 samples | | | `calibrate`, schematic |
-| Converge low, code and residual | at most 3, 200 nA | 1, 1.0 nA | 1, 1.8 nA | 1, 4.0 nA | `converge`, schematic |
-| Converge high, code and residual | at least 60, 200 nA | 62, 1.6 nA | 62, 1.9 nA | 62, 5.7 nA | `converge`, schematic |
-| Drift from 27 C to 0 C and 100 C | at most 1 uA | 0.66 uA | | | `drift`, schematic |
-| Shunt's share of the drift | reported | -0.07 uA | | | `drift`, schematic |
-| Delay, 0.8 uA past the trip | at most 10 ns | 4.64 ns | 6.14 ns | 4.17 ns | `delay`, schematic |
-| Capacitance on `b` | | 21.2 fF | 21.4 fF | 21.5 fF | `delay`, schematic |
-| DC input resistance | at most 10 kohm | 3.06 kohm | 3.19 kohm | 2.96 kohm | `rin`, schematic |
+| Wrong decisions after calibration | 0 | 0 | 0 | 0 | `channel` |
+| Calibration cycles | at most 40 | 33 | 33 | 33 | `channel` |
+| Supply power while comparing | at most 400 uW | 186.7 uW | | | `channel` |
+| Residual offset, worst of 20 samples | at most 200 nA | 152 nA | 120 nA | 157 nA | `calibrate` |
+| Untrimmed offset, shunt and its compensation included | reported | -2140 to 1518 nA over all 60 samples | | | `calibrate` |
+| Untrimmed offset, mean plus and minus 3 sigma | within 3544 nA | -2092 to 2117 nA | -1686 to 2293 nA | -2703 to 1754 nA | `calibrate` (computed from the run's samples; the row judged tt only in that run) |
+| Converge low and high, residual | at most 200 nA | at most 3.8 nA, codes 1 and 62 at every corner | | | `converge` |
+| Trim step | 119 to 131 nA | 123.8 to 129.2 nA | | | `converge` |
+| Drift from 27 C to 0 C and 100 C, worst of 10 samples | at most 1 uA | 0.37 uA | | | `drift` |
+| Shunt's share of the drift | reported | -0.18 uA | | | `drift` |
+| Delay, 0.8 uA past the trip * | at most 10 ns | 7.19 ns | 8.83 ns | 6.85 ns | `delay` |
+| DC input resistance * | at most 10 kohm | 1.48 kohm | 2.38 kohm | 1.64 kohm | `rin` |
+| Nominal offset at code 32, shunt counted * | within 500 nA | 32 nA | 327 nA | -378 nA | `rin` |
+| `vcn` below `vdd` * | at least 0.2 V | 0.443 V | 0.205 V | 0.716 V | `rin` |
+| Saturation margin of the matched devices | at least 0 V | 19.9 mV | 31.9 mV | 3.1 mV | `saturation` (DC, schematic devices) |
+| Replica loop overshoot | at most 10 % | 0.004 % | 0.010 % | 0.057 % | `replica_loop` |
+| DAC sink and feed loop overshoot | at most 10 % | under 1 % | under 1 % | under 1 % | `dac_loop` (schematic) |
+| DAC fixed sink error | at most 0.25 LSB | 0.006 LSB | 0.0004 LSB | 0.098 LSB | `dac_loop` (schematic) |
+| Input-referred noise, estimate from `.noise` | reported | 61 to 82 nA over the corners | | | `noise` |
 | FSM outputs unknown after reset | 0 | 0 | | | `fsm`, Icarus |
+| Core area | reported | 18404 um2 | | | layout |
 
-Rows that are not met, and parts that are not built yet, are listed with their
-reasons in `signoff/pending`. At ss_cold the bias of the NMOS cascode sits only
-0.09 V below vdd, against 0.2 V planned, so the comparator stack is over budget
-there by about 0.1 V. The model, the OpenROAD flow of the FSM, the core layout,
-the datasheet and the planted faults are still to come.
+The drawn core passes the kit's DRC and LVS (`signoff run signoff/tekcmp_core.toml`),
+and its input resistance alone, with `b` loaded by the gain stage, is the row
+`core_input_resistance` there. Rows that are not met, and parts that are not
+built yet, are listed with their reasons in `signoff/pending`. The corner
+crossings outside CI are recorded in `doc/crossings.rst`, and the review
+findings with their fixes in `doc/design_review.rst`.
 
 ## 3 Use
 

@@ -12,4 +12,8 @@ The gain stage now switches 0.5 pF onto `b` through a transmission gate while
 `cal` is high. This slows `b` about tenfold during calibration, so each
 decision sees about a third of the noise, and it still settles within the
 145 ns of each bit. The switch opens at release, when `b` returns to its full
-bandwidth for the decisions.
+bandwidth for the decisions. While `cal` is low the capacitor is held at vss
+by an NMOS, because a floating plate made the operating point of the `rin`
+bench fail at ss_cold in the sign-off run. Holding it at `vref` instead loaded
+the far end of the load resistor and raised the delay at ff_hot from 6.9 to
+8.7 ns (`delay` bench, extracted core).
