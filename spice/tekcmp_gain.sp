@@ -8,11 +8,11 @@
 * Stage 1, input
 * -----------------------------------------------------------------------------
 
-* Stages 1 and 2 are ratioed against a long PMOS with its gate on vss, so the
+* Stages 1 to 3 are ratioed against a long PMOS with its gate on vss, so the
 * trip follows the NMOS threshold as the low end of b does. A skewed CMOS
 * inverter could not trip above about 0.58 V at ss_cold.
-* The loads never turn off: stage 1 draws its load current while b is high,
-* stage 2 while b is low, and both while b sits at the trip.
+* The loads never turn off, so each ratioed stage draws its load current
+* whenever its input is high, and all of them while b sits at the trip.
 
 XN1  stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.4 um2 keeps its trip within about 6 mV of the replica
 XP1  stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 9 uA at tt, puts the trip near 0.7 V
@@ -65,7 +65,7 @@ XP2 stage2 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.2
 XN3 stage3 stage2 vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a third copy of stage 1, so the CMOS trip of stage 4 is divided by three stage gains
 XP3 stage3 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
 
-XN4 cmp stage3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice stage 3, drives 5 fF and the flip-flop D pin
+XN4 cmp stage3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 5 fF and the flip-flop D pin
 XP4 cmp stage3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for matched cmp edges
 
 .ends tekcmp_gain
