@@ -69,7 +69,9 @@ schematic. Offsets under mismatch use 20 fixed-seed samples at each corner,
 and `calibrate` injects the channel's input noise during calibration. After
 that run, the capacitor that narrows the bandwidth during calibration was given
 a hold switch to vss. The rows marked with an asterisk come from `signoff sim`
-runs of that final design (extracted core), and the others were not run again.
+runs of that final design (extracted core). For the others, the final design
+was run only in part: `channel` at tt (0 wrong decisions, 186.7 uW) and 16 of
+the 20 `calibrate` samples at tt and ss_cold (worst residual 131 and 103 nA).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
