@@ -64,7 +64,8 @@ set residual_value = $&residual_na
 set swept_code = $&code_swept
 print code_swept residual_na
 
-* untrimmed: code 32 with the half-LSB sink on is zero net trim
+* untrimmed: code 32 with the half-LSB sink on, which leaves only the DAC's
+* 8.5 LSB of shunt compensation
 alterparam code_static = 32
 alterparam round_static = 1
 reset

@@ -41,7 +41,8 @@ let vcn_margin_v     = vdd_bal - vcn_bal
 
 * The column's 200 kohm shunt is left out for the resistance, and counted here
 * at the trip voltage, so this is the offset that the trim must cover for the
-* nominal sample at zero net trim.
+* nominal sample at code 32 with the half-LSB sink on, where the DAC leaves
+* only its 8.5 LSB of shunt compensation in.
 let nominal_offset_na = (trip_col - ith_th + vin_bal / 200e3) * 1e9
 print rin_kohm vin_zero vin_bal vcg_bal vcn_bal vcn_margin_v b_trip offset_code32_na nominal_offset_na v_ith v_ical
 .endc

@@ -21,7 +21,7 @@ XMNP  npm   nb    vss  vss  sg13_lv_nmos w=8u   l=2u   ng=2   as=2.72p  ad=1.52p
 * -----------------------------------------------------------------------------
 
 * Self-biased cascode again: the drop across XRP sets vbpc, so M3 and every
-* copy of XMPR keep about 0.25 V across them. Every vbp copy is built from the
+* copy of XMPR keep about 0.2 V across them. Every vbp copy is built from the
 * same 6u/1.5u finger at 2 uA.
 XMPR  pr    vbp   vdd  vdd  sg13_lv_pmos w=30u  l=1.5u ng=5   as=6.6p   ad=6.6p   ps=15.4u  pd=15.4u
 XMPRC vbp   vbpc  pr   vdd  sg13_lv_pmos w=6u   l=0.5u ng=2   as=2.04p  ad=1.14p  ps=13.36u pd=0.76u
@@ -63,8 +63,8 @@ XMOH  vcg   og    vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p  ad=0.34p
 
 * compensation, about 5 pF of gate on vcg
 * The wiring on br puts its pole near the amplifier's own, so vcg is made the
-* dominant pole of the loop. Half this area still rang by 17 % at ss_cold on
-* the extracted core.
+* dominant pole of the loop. Half this area, with the earlier 17 um rhigh in
+* place of XRR, still rang by 17 % at ss_cold on the extracted core.
 XMCG  vss   vcg   vss  vss  sg13_lv_nmos w=160u l=4u   ng=8   as=37.4p  ad=30.4p  ps=90.24u pd=3.04u
 
 * -----------------------------------------------------------------------------
