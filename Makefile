@@ -10,7 +10,7 @@ RTL      := rtl/tekcmp_cal_fsm.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test unit signoff channel dac-dnl crossings layout plots clean
+.PHONY: all rtl test unit signoff channel dac-dnl records crossings layout plots clean
 
 all: rtl layout
 
@@ -27,6 +27,11 @@ build/tekcmp_cal_fsm.vvp: $(RTL)
 build/fsm/tekcmp_cal_fsm_tb.vvp: $(RTL) tests/fsm/tekcmp_cal_fsm_tb.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $^
+
+# FSM through the stock OpenROAD flow, routed and timed at slow and fast
+.PHONY: flow
+flow:
+	$(TCLSH) flow/run_flow.tcl build/flow
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -50,6 +55,12 @@ channel: rtl
 # trim DAC linearity over mismatch, a longer run outside CI
 dac-dnl:
 	signoff sim signoff/tekcmp.toml trimdac_dnl --corner tt --samples 10
+
+# Residual over 1000 draws and the trim transfer, on the model with each
+# corner's parameters and offset spread from a whole sign-off run
+SIGNOFF_RUN ?= build/signoff/tekcmp
+records: rtl
+	$(TCLSH) benches/records/run.tcl $(SIGNOFF_RUN) build/records
 
 # -----------------------------------------------------------------------------
 # Core layout

@@ -6,7 +6,7 @@
 
 module tekcmp_cal_fsm #(
   parameter int CYCLES_PER_BIT = 5,    // 1 to 16
-  parameter int SETTLE_CYCLES  = 2     // 0 to 15
+  parameter int SETTLE_CYCLES  = 0     // 0 to 15, after the 2 of the reset synchroniser
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,6 +18,7 @@ module tekcmp_cal_fsm #(
   output logic       done
 );
 
+  logic [1:0] released;
   logic [3:0] count;
   logic [5:0] trial;
   logic       settling;
@@ -37,6 +38,17 @@ module tekcmp_cal_fsm #(
     else        dout_q <= dout;
   end
 
+  // Reset release
+  // rst_n may rise at any time against clk, so the search waits two edges for
+  // a synchronised copy. The search registers hold their reset values while
+  // that copy is low, and dout_q takes dout, which the channel's flip-flop
+  // holds at 0 in reset, so a late release upsets neither. The two edges also
+  // serve as the settling time of code 32.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) released <= 2'b00;
+    else        released <= {released[0], 1'b1};
+  end
+
   // Search sequence
   // The count runs down to zero once per bit. Reset loads the settling
   // length, so the first zero marks edge 0 of the MSB, whose trial is already
@@ -51,7 +63,7 @@ module tekcmp_cal_fsm #(
       round    <= 1'b1;
       col_en   <= 1'b0;
       done     <= 1'b0;
-    end else if (!done) begin
+    end else if (released[1] && !done) begin
       if (count != 4'd0) begin
         count <= count - 4'd1;
       end else begin

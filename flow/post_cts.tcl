@@ -1,0 +1,9 @@
+# =============================================================================
+# post_cts.tcl    Timing repair after the clock tree
+# =============================================================================
+
+set ::clock_tree_built 1
+source $::env(TEKCMP_SDC)
+
+repair_timing_helper
+detailed_placement
