@@ -84,6 +84,41 @@ $(CORE_PNG): $(CORE_GDS)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd out=$< -rd png=$@ -r layout/tekcmp_core.py
 
+# -----------------------------------------------------------------------------
+# Datasheet curves
+# -----------------------------------------------------------------------------
+
+# Curves come from runs of plots/plots.toml on the extracted core, outside CI.
+# The corner runs and the typical runs take two cores each, one after the
+# other. The residual offset is read from the last sign-off run's table.
+PLOT_RUNS      := build/plots
+PLOT_SCRIPTS   := plots/plots.tcl plots/measure.tcl
+SIGNOFF_VALUES := build/signoff/tekcmp/spec/values.csv
+CORNER_CURVES  := doc/plots/tekcmp_delay.png doc/plots/tekcmp_trip.png
+TYPICAL_CURVES := doc/plots/tekcmp_trim.png doc/plots/tekcmp_temp.png doc/plots/tekcmp_rin.png
+
+plots: $(CORNER_CURVES) $(TYPICAL_CURVES) doc/plots/tekcmp_residual.png
+
+$(PLOT_RUNS)/corners/complete: plots/plots.toml plots/delay.sp plots/trip.sp $(CORE_GDS) | build/tekcmp_cal_fsm.vvp
+	signoff sim plots/plots.toml plot_delay plot_trip --corner tt,ss_cold,ff_hot -j 2 --out $(dir $@)
+	touch $@
+
+$(PLOT_RUNS)/typical/complete: plots/plots.toml plots/trim.sp plots/temp.sp plots/rin.sp $(CORE_GDS) | build/tekcmp_cal_fsm.vvp $(PLOT_RUNS)/corners/complete
+	signoff sim plots/plots.toml plot_trim plot_temp plot_rin --corner tt -j 2 --out $(dir $@)
+	touch $@
+
+$(CORNER_CURVES): doc/plots/tekcmp_%.png: $(PLOT_RUNS)/corners/complete $(PLOT_SCRIPTS)
+	$(TCLSH) plots/plots.tcl $* $(PLOT_RUNS)/corners $@
+
+$(TYPICAL_CURVES): doc/plots/tekcmp_%.png: $(PLOT_RUNS)/typical/complete $(PLOT_SCRIPTS)
+	$(TCLSH) plots/plots.tcl $* $(PLOT_RUNS)/typical $@
+
+doc/plots/tekcmp_residual.png: $(SIGNOFF_VALUES) $(PLOT_SCRIPTS)
+	$(TCLSH) plots/plots.tcl residual $(SIGNOFF_VALUES) $@
+
+$(SIGNOFF_VALUES):
+	@echo "$@ is missing: run make signoff first" >&2; exit 1
+
 # each block's shortest bench at the corner crossings, a record outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := rin saturation replica_loop dac_loop delay channel

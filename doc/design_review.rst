@@ -107,7 +107,8 @@ The findings of the first review are listed in the table below.
      - Noise was added at one sigma beside three-sigma terms.
      - minor
      - Noise is budgeted at three sigma as an estimate from ``.noise``.
-     - ``.noise`` run with the datasheet (pending).
+     - ``noise`` bench (``.noise`` at the trip, every corner), stated in
+       the datasheet's electrical characteristics.
    * - DR12
      - A_VT was used per device instead of per pair.
      - minor
@@ -117,7 +118,9 @@ The findings of the first review are listed in the table below.
      - A planted fault on ``residual_offset`` adds 30 runs to CI.
      - minor
      - Circuit faults are aimed at ``delay``, ``rin`` and ``model``.
-     - The faults themselves (pending).
+     - Planted faults ``gain_load_resistor`` (row ``delay``) and
+       ``trimdac_diode_unit`` (row ``model_trim_step`` of the ``model``
+       bench).
 
 3 Second review
 ===============
@@ -177,7 +180,7 @@ on the extracted core unless the row says otherwise.
        code 63 and miss the residual row.
      - serious
      - The systematic offset was removed at its causes (R3.2), and the
-       DAC's fixed sink is 22.5 LSB instead of 31.5 LSB. The 9 LSB
+       DAC's fixed sink is 23 LSB instead of 31.5 LSB. The 8.5 LSB
        difference stands for the column shunt's current and centres the
        range on the need.
      - ``residual_offset`` at 20 samples; project row ``trim_coverage``
@@ -220,7 +223,9 @@ on the extracted core unless the row says otherwise.
        replica loop has a 5 pF gate capacitor on ``vcg`` as its dominant
        pole.
      - project rows ``dac_sink_loop``, ``dac_feed_loop`` (``dac_loop``)
-       and ``replica_loop``; ``dac_loop`` prints ``settle_us``.
+       and ``replica_loop``; ``dac_loop`` prints ``settle_us``. The
+       start-up time (6 us before ``rst_n``) is stated in the datasheet,
+       section 4.
    * - R3.6
      - The buffered FSM lines read as complements (``cal_b``).
      - minor

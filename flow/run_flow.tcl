@@ -5,6 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow figures.tcl]
+source [file join $root benches common figures.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -106,6 +107,32 @@ foreach corner {slow fast} {
         $corner [dict get $slacks setup] [dict get $slacks hold]]
 }
 
+# -----------------------------------------------------------------------------
+# Routed netlist around the channel model
+# -----------------------------------------------------------------------------
+
+# The kit's cell models run without their timing, because Icarus cannot read
+# their specify blocks.
+set cell_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+set image [file join $work routed_tb.vvp]
+set log   [file join $work routed_tb.log]
+if {[catch {exec iverilog -g2012 -gno-specify -o $image \
+        [file join $cell_models sg13g2_stdcell.v] [file join $cell_models sg13g2_udp.v] \
+        [file join $results 6_final.v] \
+        [file join $root benches fsm tekcmp_fsm_model_tb.sv] \
+        [file join $root model tekcmp_channel.sv] >& $log}]} {
+    fail "the routed netlist did not compile, see $log\n[tail $log]"
+}
+if {[catch {exec vvp -N $image >& $log}] || [catch {
+        set text [figures::read_text $log]
+        if {![bench_finished $text]} {
+            error "the bench did not finish"
+        }
+        set routed_failures [count_figure $text failures]
+    } message]} {
+    fail "routed netlist: $message, see $log"
+}
+
 # Size, for the record only
 set text [figures::read_text $log]
 foreach {pattern name} {
@@ -123,3 +150,4 @@ puts $channel [join $summary "\n"]
 close $channel
 
 puts [figures::lines $violations [figures::worst $setup] [figures::worst $hold]]
+puts "routed_failures = $routed_failures"

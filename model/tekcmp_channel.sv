@@ -13,10 +13,10 @@ module tekcmp_channel #(
   parameter real V_IN0        = 0.3063,     // v(in) at the trip (V)
   parameter real R_IN         = 1.271e3,    // input resistance at the trip (ohm)
   parameter real R_COLUMN     = 200.0e3,    // column shunt (ohm)
-  parameter real RISE_T0      = 4.345e-9,   // cmp rise delay at large overdrive (s)
-  parameter real RISE_Q       = 1.730e-15,  // cmp rise delay times overdrive (s A)
-  parameter real FALL_T0      = 4.372e-9,   // cmp fall delay at large overdrive (s)
-  parameter real FALL_Q       = 1.704e-15,  // cmp fall delay times overdrive (s A)
+  parameter real RISE_T0      = 2.693e-9,   // gain chain delay, rising cmp (s)
+  parameter real RISE_TAU     = 5.040e-9,   // time constant of b, rising (s)
+  parameter real FALL_T0      = 2.730e-9,   // gain chain delay, falling cmp (s)
+  parameter real FALL_TAU     = 4.980e-9,   // time constant of b, falling (s)
   parameter real IBIAS_NOM    = 10.0e-6,    // bias current that the LSB is stated at (A)
   parameter real CLK_TO_Q     = 0.2e-9      // sg13g2_dfrbpq_1, typical Liberty, light load (s)
 ) (
@@ -34,7 +34,6 @@ module tekcmp_channel #(
 );
 
   localparam real G_COLUMN = 1.0 / R_COLUMN;
-  localparam real I_FLOOR  = 1.0e-12;
 
   // ---------------------------------------------------------------------------
   // Net current at in
@@ -62,45 +61,53 @@ module tekcmp_channel #(
   end
 
   // ---------------------------------------------------------------------------
-  // Decision delay
+  // Node b and the decision
   // ---------------------------------------------------------------------------
 
-  // td = T0 + Q / |overdrive|, counted from the crossing. A change of the
-  // overdrive before cmp has moved reschedules the edge from the same
-  // crossing, and a return across the trip cancels it.
-  logic    goal = 1'b0;
-  realtime crossed;
-  int      serial = 0;
+  // b is a first-order node. Its level, counted in amperes at in, relaxes
+  // towards the net current with a time constant, so a step from i0 to i1
+  // crosses the trip after tau ln((i0 - i1) / -i1). cmp follows the sign of
+  // b after the gain chain's delay T0.
+  real     level  = 0.0;
+  real     target = 0.0;
+  realtime moved  = 0.0;
+  logic    decided = 1'b0;
+  int      serial  = 0;
 
-  function automatic real delay_of(input logic rising, input real overdrive);
-    real magnitude;
-    magnitude = (overdrive < 0.0 ? -overdrive : overdrive);
-    if (magnitude < I_FLOOR) magnitude = I_FLOOR;
-    return rising ? RISE_T0 + RISE_Q / magnitude : FALL_T0 + FALL_Q / magnitude;
+  function automatic real tau_towards(input real from, input real to);
+    return (to > from) ? RISE_TAU : FALL_TAU;
   endfunction
 
   initial cmp = 1'b0;
 
   always @(i_net or biased) begin
+    real tau;
+
+    // level now, under the old target
+    tau    = tau_towards(level, target);
+    level  = target + (level - target) * $exp(-1.0e-9 * ($realtime - moved) / tau);
+    moved  = $realtime;
+    target = i_net;
+    serial = serial + 1;
+
     if (!biased) begin
-      serial = serial + 1;
-      cmp    = 1'bx;
-      goal   = 1'bx;
-    end else begin
-      if ((i_net > 0.0) !== goal) begin
-        goal    = (i_net > 0.0);
-        crossed = $realtime;
-      end
-      serial = serial + 1;
-      if (cmp !== goal) schedule(serial, goal, crossed + 1.0e9 * delay_of(goal, i_net));
+      decided = 1'bx;
+      cmp     = 1'bx;
+    end else if ((target > 0.0) != (level > 0.0) && target != 0.0) begin
+      tau = tau_towards(level, target);
+      schedule_crossing(serial, target > 0.0, 1.0e9 * tau * $ln((level - target) / -target));
     end
   end
 
-  task automatic schedule(input int ticket, input logic level, input realtime due);
+  // A crossing is cancelled when the net current moves before it.
+  task automatic schedule_crossing(input int ticket, input logic rising, input real after_ns);
     fork
       begin
-        if (due > $realtime) #(due - $realtime);
-        if (ticket == serial) cmp = level;
+        #(after_ns);
+        if (ticket == serial) begin
+          decided = rising;
+          cmp <= #(1.0e9 * (rising ? RISE_T0 : FALL_T0)) rising;
+        end
       end
     join_none
   endtask

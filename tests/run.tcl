@@ -5,9 +5,14 @@
 # Each test is a command whose output ends in a line "N passed, N failed".
 # A test that cannot run, or prints no such line, counts as one failure.
 set tests {
-    fsm   {vvp -N build/fsm/tekcmp_cal_fsm_tb.vvp}
-    rules {python3 tests/rules/test_rules.py}
-    core  {python3 tests/layout/core_rules.py}
+    fsm     {vvp -N build/fsm/tekcmp_cal_fsm_tb.vvp}
+    figures {tclsh tests/figures/test_figures.tcl}
+    model   {tclsh tests/model/test_measure.tcl}
+    records {tclsh tests/records/test_statistics.tcl}
+    flow    {tclsh tests/flow/test_figures.tcl}
+    plots   {tclsh tests/plots/test_plots.tcl}
+    rules   {python3 tests/rules/test_rules.py}
+    core    {python3 tests/layout/core_rules.py}
 }
 
 set passed 0

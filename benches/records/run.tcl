@@ -22,7 +22,7 @@ set spec [file join $run spec]
 set corners {tt ss_cold ff_hot}
 set draws   1000
 set seeds   {tt 1 ss_cold 2 ff_hot 3}
-set model_names {LSB V_IN0 R_IN RISE_T0 RISE_Q FALL_T0 FALL_Q}
+set model_names {LSB V_IN0 R_IN RISE_T0 RISE_TAU FALL_T0 FALL_TAU}
 
 # -----------------------------------------------------------------------------
 # Inputs from the sign-off run

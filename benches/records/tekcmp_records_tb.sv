@@ -14,10 +14,10 @@ module tekcmp_records_tb #(
   parameter real V_IN0    = 0.21,
   parameter real R_IN     = 1.5e3,
   parameter real R_COLUMN = 200.0e3,
-  parameter real RISE_T0  = 4.0e-9,
-  parameter real RISE_Q   = 2.5e-15,
-  parameter real FALL_T0  = 4.0e-9,
-  parameter real FALL_Q   = 2.5e-15
+  parameter real RISE_T0  = 2.7e-9,
+  parameter real RISE_TAU = 5.0e-9,
+  parameter real FALL_T0  = 2.7e-9,
+  parameter real FALL_TAU = 5.0e-9
 );
 
   localparam real PERIOD = 50.0;
@@ -68,9 +68,9 @@ module tekcmp_records_tb #(
     .R_IN     (R_IN),
     .R_COLUMN (R_COLUMN),
     .RISE_T0  (RISE_T0),
-    .RISE_Q   (RISE_Q),
+    .RISE_TAU (RISE_TAU),
     .FALL_T0  (FALL_T0),
-    .FALL_Q   (FALL_Q)
+    .FALL_TAU (FALL_TAU)
   ) channel (
     .i_col  (i_col),
     .i_th   (i_th),
@@ -89,7 +89,7 @@ module tekcmp_records_tb #(
   // Trip by bisection
   // ---------------------------------------------------------------------------
 
-  // Each step waits 5 us, so an overdrive above about Q / 5 us has decided.
+  // Each step waits 5 us, many time constants of b.
   task automatic find_trip(output real trip);
     real low, high;
     low  = I_TH - 6.0e-6;

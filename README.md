@@ -34,19 +34,21 @@ gain stage stay schematic.
  column ------------------------- in --> M1 (diode)                    b --+--> gain (4 stages) --> cmp --> DFF --> dout
  (0-20 uA || 200 kohm || 100 fF)  |                                    |   |
           ical --> calsw ---------+       M2 source on in, gate vcg    M2C  +-- 20 kohm -- stage-1 replica
-          trimdac ----------------+ (c - 22.5) x 125 nA, half-LSB round sink
+          trimdac ----------------+ (c - 23) x 125 nA, half-LSB round sink
           ibias --> biasgen --> vbp, vbpc, vcg (replica loop), vcn, vcas, ibn
   tekcmp_cal_fsm (SystemVerilog): rst_n, clk, dout --> cal, round, code[5:0], col_en, done
 ```
 
 The trim current of code c is (c - 31.5) x 125 nA about the offset-binary
-zero, as the search expects. The DAC's fixed sink is 9 LSB (1.125 uA) smaller
-than that zero, which stands for the middle of the column shunt's current over
-the corners, so the net current into `in` is (c - 22.5) LSB with `round` low
-and half an LSB less with `round` high.
+zero, as the search expects. The DAC's fixed sink is 23 LSB, 8.5 LSB
+(1.0625 uA) smaller than that zero, which stands for the middle of the column
+shunt's current over the corners, so the net current into `in` is (c - 23) LSB
+with `round` low and half an LSB less with `round` high.
 
 Each block is one hand-written SPICE subcircuit in `spice/`, and the FSM is
-`rtl/tekcmp_cal_fsm.sv`. The blocks are listed below.
+`rtl/tekcmp_cal_fsm.sv`. A real-number model of the channel for chip-level
+simulation is `model/tekcmp_channel.sv`, and the datasheet is
+`doc/datasheet.rst`. The blocks are listed below.
 
 | Block | Cell | Contents |
 |---|---|---|
@@ -55,10 +57,11 @@ Each block is one hand-written SPICE subcircuit in `spice/`, and the FSM is
 | Bias generator | `tekcmp_biasgen` | self-biased NMOS and PMOS cascode references on rppd, replica of the comparator stage with its amplifier and 5 pF compensation, cascode gates, `ibn` for the DAC |
 | Core | `tekcmp_core` | the three blocks above, drawn |
 | Calibration switch | `tekcmp_calsw` | transmission gates steering `ical` to `in` or to a dump diode |
-| Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 22.5 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed |
+| Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 23 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed |
 | Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, stage-1 replica and load resistor on `b`, 0.5 pF MIM switched onto `b` while `cal` is high |
 | Channel | `tekcmp_channel` | all of the above, `sg13g2_dfrbpq_1`, `sg13g2_buf_1` on every FSM input |
-| Calibration FSM | `tekcmp_cal_fsm` | 2 settling cycles, six bits of five cycles, release: 33 cycles |
+| Calibration FSM | `tekcmp_cal_fsm` | two-stage reset synchroniser (the settling at code 32), six bits of five cycles, release: 33 cycles |
+| Channel model | `model/tekcmp_channel.sv` | real-number SystemVerilog model, parameters from the `model` bench's block runs |
 
 ## 2 Results
 
@@ -128,7 +131,9 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core into `build/layout/tekcmp_core.gds` |
-| `make plots` | remakes the committed picture of the layout, `doc/plots/tekcmp_core_layout.png` |
+| `make plots` | remakes the committed plots in `doc/plots/`: the drawn core, and the datasheet curves (delay against overdrive, trip transfer, trim transfer, offset against temperature, input resistance) from `signoff sim plots/plots.toml` runs on the extracted core, outside CI (about 16 CPU minutes on two cores); the residual offset plot reads the last sign-off run's table, so `make signoff` must run first |
+| `make flow` | takes the calibration FSM through the stock OpenROAD flow into `build/flow/` and prints its route violations, worst slacks and the routed netlist's bench failures |
+| `make records` | residual offset over 1000 draws and the full trim transfer on the model at each corner, with parameters and offset spread from a whole sign-off run (`SIGNOFF_RUN`, default `build/signoff/tekcmp`), a record outside CI (see `doc/records.rst`) |
 | `make crossings` | runs each block's shortest bench at four corner crossings, a record outside CI (see `doc/crossings.rst`) |
 | `make dac-dnl` | trim DAC linearity over 10 mismatch samples at tt, outside CI |
 
@@ -137,12 +142,24 @@ Other targets are listed below.
 The project needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, GNU
 make, tclsh, KLayout with the kit's PCells, Python 3 with KLayout's `klayout`
 module (from PyPI, installed by `.ci/run` where it is missing), the IHP SG13G2
-kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this
-machine. `signoff run` ends with one verdict line. Only `SIGNOFF PASS` means
+kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` with
+OpenROAD and Yosys, and `signoff`, the sign-off command installed on this
+machine. `make plots` also needs gnuplot with a PNG terminal (Debian's
+`gnuplot-nox`), which CI does not use.
+
+`signoff run` ends with one verdict line. Only `SIGNOFF PASS` means
 signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`, and `SIGNOFF FAIL` fails CI.
 
-Measurements are `meas` statements inside the ngspice decks in `benches/`.
+Measurements are `meas` statements inside the ngspice decks in `benches/`,
+except in the command benches. The `model` bench (`benches/model/`) runs the
+channel's blocks at the corner through signoff's netlist, fits the model's
+parameters in Tcl and runs the model in Icarus. The `fsm` bench
+(`benches/fsm/`) runs the FSM's own Icarus test and its bench around the
+model, and the `flow` bench (`flow/run_flow.tcl`) takes the FSM through ORFS
+and times the routed design at the slow and fast Liberty corners, each alone.
+Their measurement code has its own tests in `tests/`.
+
 The layout rule script `layout/rules.py` measures two of the kit's rules on the
 drawn GDS (LU.b, and the space beside wide lines). `signoff` runs a command
 bench only when it reads a netlist, which the rule script does not, so its
