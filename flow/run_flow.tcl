@@ -115,22 +115,22 @@ foreach corner {slow fast} {
 # their specify blocks.
 set cell_models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set image [file join $work routed_tb.vvp]
-set log   [file join $work routed_tb.log]
+set bench_log [file join $work routed_tb.log]
 if {[catch {exec iverilog -g2012 -gno-specify -o $image \
         [file join $cell_models sg13g2_stdcell.v] [file join $cell_models sg13g2_udp.v] \
         [file join $results 6_final.v] \
         [file join $root benches fsm tekcmp_fsm_model_tb.sv] \
-        [file join $root model tekcmp_channel.sv] >& $log}]} {
-    fail "the routed netlist did not compile, see $log\n[tail $log]"
+        [file join $root model tekcmp_channel.sv] >& $bench_log}]} {
+    fail "the routed netlist did not compile, see $bench_log\n[tail $bench_log]"
 }
-if {[catch {exec vvp -N $image >& $log}] || [catch {
-        set text [figures::read_text $log]
+if {[catch {exec vvp -N $image >& $bench_log}] || [catch {
+        set text [figures::read_text $bench_log]
         if {![bench_finished $text]} {
             error "the bench did not finish"
         }
         set routed_failures [count_figure $text failures]
     } message]} {
-    fail "routed netlist: $message, see $log"
+    fail "routed netlist: $message, see $bench_log"
 }
 
 # Size, for the record only

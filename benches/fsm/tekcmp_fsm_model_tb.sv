@@ -17,10 +17,10 @@ module tekcmp_fsm_model_tb;
   localparam real R_COLUMN  = 200.0e3;
   localparam real SHUNT     = V_IN0 / R_COLUMN;
 
-  // Offsets run in quarter-LSB steps across the trim range and 3 LSB beyond
+  // Offsets run in half-LSB steps across the trim range and 4 LSB beyond
   // both ends. The points sit at a quarter and three quarters of each code's
   // bin, so a lost half-LSB round sink moves half of them by one code.
-  localparam int  LANES     = 2 * 64 + 8;
+  localparam int  LANES     = 2 * (64 + 8);
 
   logic clk   = 1'b0;
   logic rst_n = 1'b1;
