@@ -48,37 +48,37 @@ Current inputs are sinks into the channel. Each must sit at least 0.25 V
 below ``vdd``, so that a cascoded PMOS mirror outside can drive it. The
 channel's pins are listed below.
 
-============================  =========  ===============  ==========================================================
-Pin                           Direction  Level            Function
-============================  =========  ===============  ==========================================================
-``vdd``, ``vss``              supply     1.08 to 1.32 V   one supply for the analog path and the flip-flop
-``in``                        input      0.2 to 0.45 V    column node
-``ith``                       current    10 uA            threshold
-``ical``                      current    10 uA            calibration current, equal to ``ith``
-``ibias``                     current    10 uA            master bias
-``clk``                       input      20 MHz           sampling clock, also the FSM's clock
-``rst_n``                     input      CMOS             asynchronous reset of the flip-flop, starts calibration
-``cal``, ``round``            input      CMOS             from the FSM, through ``sg13g2_buf_1``
-``code[5:0]``                 input      CMOS             trim code from the FSM, through ``sg13g2_buf_1``
-``cmp``                       output     CMOS             continuous-time decision
-``dout``                      output     CMOS             sampled decision, high when the column exceeds the threshold
-============================  =========  ===============  ==========================================================
+====================  =========  ==============  ==============================================================
+Pin                   Direction  Level           Function
+====================  =========  ==============  ==============================================================
+``vdd``, ``vss``      supply     1.08 to 1.32 V  one supply for the analog path and the flip-flop
+``in``                input      0.2 to 0.45 V   column node
+``ith``               current    10 uA           threshold
+``ical``              current    10 uA           calibration current, equal to ``ith``
+``ibias``             current    10 uA           master bias
+``clk``               input      20 MHz          sampling clock, also the FSM's clock
+``rst_n``             input      CMOS            asynchronous reset of the flip-flop, starts calibration
+``cal``, ``round``    input      CMOS            from the FSM, through ``sg13g2_buf_1``
+``code[5:0]``         input      CMOS            trim code from the FSM, through ``sg13g2_buf_1``
+``cmp``               output     CMOS            continuous-time decision
+``dout``              output     CMOS            sampled decision, high when the column exceeds the threshold
+====================  =========  ==============  ==============================================================
 
 The FSM ``tekcmp_cal_fsm`` is synthesised beside the channel. Its pins are
 listed below.
 
-============  =========  ============================================================
-Pin           Direction  Function
-============  =========  ============================================================
-``clk``       input      20 MHz clock
-``rst_n``     input      asynchronous reset, active low
-``dout``      input      channel decision
-``cal``       output     steers ``ical`` into ``in`` while high
-``round``     output     half-LSB sink on while high
-``code[5:0]`` output     trim code, offset binary
-``col_en``    output     enables the column's cells
-``done``      output     calibration finished
-============  =========  ============================================================
+==============  =========  ==============================================================
+Pin             Direction  Function
+==============  =========  ==============================================================
+``clk``         input      20 MHz clock
+``rst_n``       input      asynchronous reset, active low, release synchronised inside
+``dout``        input      channel decision
+``cal``         output     steers ``ical`` into ``in`` while high
+``round``       output     half-LSB sink on while high
+``code[5:0]``   output     trim code, offset binary
+``col_en``      output     enables the column's cells
+``done``        output     calibration finished
+==============  =========  ==============================================================
 
 3 Operating conditions
 ======================
@@ -135,3 +135,209 @@ DAC's fixed sink is 23 LSB, which is 8.5 LSB (1.0625 uA) less than the
 offset-binary zero. The difference stands for the middle of the column
 shunt's current over the corners, so the net current into ``in`` is
 (c - 23) LSB with ``round`` low.
+
+5 Electrical characteristics
+============================
+
+The figures below come from the sign-off run of a fresh clone with
+``.ci/run`` on 2026-12-25 (commit 4c44f1d, ``signoff run
+signoff/tekcmp.toml``). The core is simulated as extracted from its layout,
+and the trim DAC, calibration switch and gain stage as schematics with
+estimated wire loads. Offsets under mismatch use 20 fixed-seed samples at
+each corner and the drift 10 samples at tt. The ``calibrate`` bench injects
+the channel's input noise during calibration, sized from ``.noise``. The
+``saturation`` row probes the schematic devices at DC, and the DAC rows run
+the schematic DAC alone.
+
+=================================  ================  ================  ================  ================  ================
+Parameter                          Limit             tt                ss_cold           ff_hot            Bench
+=================================  ================  ================  ================  ================  ================
+Threshold                                            10 uA             10 uA             10 uA             bench current
+Wrong decisions after calibration  0                 0                 0                 0                 ``channel``
+Calibration cycles                 at most 40        33                33                33                ``channel``
+Supply power while comparing       at most 400 uW    186.7 uW                                              ``channel``
+Delay, 1 uA step, worst edge       at most 10 ns     7.19 ns           8.83 ns           6.85 ns           ``delay``
+Residual offset, worst of 20       at most 200 nA    131.0 nA          103.1 nA          135.3 nA          ``calibrate``
+Untrimmed offset, 20 samples       reported          -1430 to 1004 nA  -1004 to 1365 nA  -1998 to 638 nA   ``calibrate``
+Untrimmed, mean +/- 3 sigma        within 3544 nA    -1967 to 2048 nA  -1589 to 2234 nA  -2504 to 1712 nA  ``calibrate``
+Nominal offset at code 32          within 500 nA     31.8 nA           326.7 nA          -378.4 nA         ``rin``
+Trim step                          119 to 131 nA     125.7 nA          123.8 nA          129.2 nA          ``converge``
+Residual at codes 1 and 62         at most 200 nA    2.0, 1.6 nA       0.8, 1.0 nA       3.8, 2.7 nA       ``converge``
+Drift, 27 C to 0 and 100 C         at most 1 uA      0.41 uA                                               ``drift``
+DC input resistance, 0 to 20 uA    at most 10 kohm   1.48 kohm         2.38 kohm         1.64 kohm         ``rin``
+vcn below vdd                      at least 0.2 V    0.443 V           0.205 V           0.716 V           ``rin``
+Saturation margin                  at least 0 V      19.9 mV           31.9 mV           3.1 mV            ``saturation``
+Replica loop overshoot             at most 10 %      0.004 %           0.010 %           0.057 %           ``replica_loop``
+DAC sink, feed overshoot           at most 10 %      0.02, 0.63 %      0.03, 0.64 %      0.02, 0.96 %      ``dac_loop``
+DAC fixed sink error               at most 0.25 LSB  0.006 LSB         0.000 LSB         0.098 LSB         ``dac_loop``
+Input noise, estimate              reported          70.8 nA           61.5 nA           81.7 nA           ``noise``
+=================================  ================  ================  ================  ================  ================
+
+The input noise is an estimate. ngspice has no periodic noise analysis, and
+its devices make no noise in a transient, so the ``noise`` bench integrates
+the ``.noise`` spectrum at ``b`` over the comparator's own bandwidth at the
+trip and refers it to the input. The kit's ``rhigh`` resistor on ``b`` was
+checked to make its thermal noise in ``.noise`` (ratio 0.999 against an
+ideal resistor of the same value, every corner). In the ``calibrate`` and
+``saturation`` benches, ngspice found one operating point only by its
+transient fallback, which signoff notes, so a node there may have been
+unsettled at the start of that run.
+
+6 Typical curves
+================
+
+The curves below come from ``make plots`` (``signoff sim`` runs of the
+decks in ``plots/`` on 2026-12-25, extracted core with the other blocks
+schematic, nominal sample), except the residual offset, which is read from
+the sign-off run named in its title.
+
+The delay against overdrive is shown below for both edges at each corner.
+Each step starts 1.2 uA on the other side of the trip, and the delay runs
+from the input's half-way point to ``cmp`` at ``vdd``/2.
+
+.. image:: plots/tekcmp_delay.png
+
+The trip transfer at code 32 with the half-LSB sink on is shown below.
+``b`` moves by about 20 mV per uA about the trip, which its load resistor
+sets, and the gain chain squares it.
+
+.. image:: plots/tekcmp_trip.png
+
+The residual offset of every mismatch sample after calibration is shown
+below, 20 samples at each corner, with the calibration noise injected.
+
+.. image:: plots/tekcmp_residual.png
+
+The trim transfer at tt is shown below, with ``cal`` and ``round`` low. The
+step is 125.7 nA, and the deviation from the end-point line stays within
+0.3 nA on the nominal sample.
+
+.. image:: plots/tekcmp_trim.png
+
+The offset at code 32 against temperature is shown below, with the part
+that the column shunt's current change contributes. Most of the change is
+the shunt's, because v(in) falls as M1's threshold falls.
+
+.. image:: plots/tekcmp_temp.png
+
+The DC input resistance against the column current is shown below. It is
+largest at zero column current, where M1 carries the least current.
+
+.. image:: plots/tekcmp_rin.png
+
+7 Real-number model
+===================
+
+``model/tekcmp_channel.sv`` models the channel for chip-level simulation. It
+has the channel's ports, with the column, threshold, calibration and bias
+currents as ``real`` inputs in amperes. The net current into ``in`` is
+
+   i_net = (i_col + cal i_cal - i_th + i_trim - OFFSET - V_IN0 / R_COLUMN) / (1 + R_IN / R_COLUMN)
+
+where i_trim = LSB (code - 31.5) - round LSB / 2, LSB scales with
+``i_bias``, and the column shunt is counted at the modelled
+v(in) = V_IN0 + R_IN i_net. OFFSET is the untrimmed offset at code 31.5 with
+the shunt at V_IN0 removed, which contains the DAC's 8.5 LSB of shunt
+compensation. Node ``b`` is a first-order node whose level, counted in
+amperes at ``in``, relaxes towards i_net with the time constant TAU. A step
+from i0 to i1 therefore crosses the trip after TAU ln((i0 - i1) / -i1), and
+``cmp`` follows the sign of ``b`` after the gain chain's delay T0. ``dout``
+samples ``cmp`` on every rising clock edge and is cleared by ``rst_n``.
+Outside half to one and a half times the nominal bias, ``cmp`` and ``dout``
+are unknown.
+
+The parameters are taken at each corner by the ``model`` bench from block
+runs of the channel (extracted core, the other blocks schematic, static code
+levels): DC sweeps of the column source at codes 16, 32 and 48 give OFFSET,
+LSB, V_IN0 and R_IN, and steps of 0.2, 0.5, 1, 2 and 5 uA past the trip, each
+from 1.2 uA on the other side, give T0 and TAU of each edge by least squares.
+The bench then runs the model in Icarus with the ``delay`` bench's 1 uA step
+about the model's own trip and compares its delay with the transistors'. The
+parameters of each corner are listed below (``signoff sim`` runs of the
+``model`` bench at each corner, 2026-12-25).
+
+==========================  ==============  ==============  ==============
+Parameter                   tt              ss_cold         ff_hot
+==========================  ==============  ==============  ==============
+OFFSET                      -1488.7 nA      -1482.2 nA      -1542.8 nA
+LSB                         125.66 nA       123.82 nA       129.22 nA
+V_IN0                       0.306 V         0.359 V         0.233 V
+R_IN                        1.271 kohm      1.197 kohm      1.506 kohm
+T0, rise and fall           2.69, 2.73 ns   2.42, 2.44 ns   2.92, 3.04 ns
+TAU, rise and fall          5.04, 4.98 ns   7.35, 7.54 ns   4.26, 4.14 ns
+Worst fit error             3.4 %           8.7 %           2.0 %
+1 uA step, transistors      7.19, 7.22 ns   8.73, 8.95 ns   6.82, 6.84 ns
+1 uA step, model            7.31, 7.29 ns   9.16, 9.35 ns   6.82, 6.83 ns
+Model against transistors   1.7 %           4.9 %           0.1 %
+==========================  ==============  ==============  ==============
+
+The model's defaults are the typical figures. The specification holds the
+model to 25 % on the 1 uA step (row ``model_delay``).
+
+Records too long for CI run on the model (``make records``): the residual
+offset over 1000 draws of the untrimmed offset's distribution at each corner,
+with the FSM, and the full trim transfer. Their results are kept in the
+record of the model runs.
+
+8 Calibration logic
+===================
+
+``tekcmp_cal_fsm`` is synthesised and routed by the kit's stock OpenROAD flow
+for ``ihp-sg13g2`` (``flow/run_flow.tcl``), with the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners and a 5 % derate. The routed design is
+timed with each corner alone, from its extracted parasitics. The results are
+listed below (``make flow``, 2026-12-25).
+
+=======================================  ==========================
+Figure                                   Value
+=======================================  ==========================
+Detailed-route violations                0
+Worst setup slack, slow and fast         35.91 ns (slow)
+Worst hold slack, slow and fast          0.130 ns (fast)
+Cells without fill                       95
+Design area                              1820 um2, 35 % utilisation
+=======================================  ==========================
+
+Its self-checking Icarus bench runs 144 copies of the FSM around the model,
+with untrimmed offsets in half-LSB steps across the trim range and 4 LSB
+beyond both ends. It checks the settled code against the model's ideal code,
+the sequence and release, decisions at 1 uA and a quarter LSB about each
+copy's trip after release, and a reset in the middle of the search. The RTL
+and the routed netlist (kit cell models, without timing) pass all 12099
+checks, and no output is unknown in reset.
+
+9 Layout
+========
+
+The core (comparator stage, threshold mirror and bias generator) is drawn by
+``layout/tekcmp_core.py`` from the kit's PCells. M1 with its replica, M2 with
+its replica, M3 with its reference and the two halves of the threshold
+mirror are each interdigitated in common centroid, with dummies at both ends
+of each matched row and a substrate or well tap strip along every row. The
+core measures 152 by 121 um
+(18404 um2). It passes the kit's DRC and LVS in
+``signoff run signoff/tekcmp_core.toml``, and every bench of the channel
+simulates its netlist extracted by Magic. The trim DAC, the calibration
+switch and the gain stage stay schematic, with estimated wire loads.
+
+.. image:: plots/tekcmp_core_layout.png
+
+10 Verification status
+======================
+
+Every locked row of the specification is met at every corner in the
+sign-off run named in section 5, on the extracted core. The items listed
+below stay open, each with its reason in the project's pending list.
+
+* The delay misses its 5 ns stretch goal (8.83 ns at ss_cold) and the
+  residual offset its 80 nA stretch goal (135.3 nA at ff_hot). Stretch rows
+  are printed and gate nothing.
+* At the corner crossing of the fast process at 1.08 V and 100 C, the
+  saturation margin of M2 is -1.9 mV (record of the corner crossings). The
+  three sign-off corners keep at least 3.1 mV.
+* Three layout rules of the core (latch-up distance, latch-up areas, space
+  beside wide lines) are measured by the project's rule script in its tests
+  (8.2 um against 20 um, 61 areas, no violation), because signoff runs a
+  command bench only when it reads a netlist.
+* The channel bench co-simulates the FSM's RTL. The routed netlist runs only
+  in the FSM bench around the model.

@@ -23,11 +23,14 @@ set unknowns 0
 foreach {name sources} $benches {
     set image [file join $work fsm_$name.vvp]
     exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1
-    set status [catch {exec vvp -N $image 2>@1} output]
-    set log [open [file join $work fsm_$name.log] w]
-    puts $log $output
-    close $log
-    if {$status || ![bench_finished $output]} {
+    # A bench with failed checks stops with a non-zero status, so only its
+    # own end line tells a finished run from a crash.
+    set log [file join $work fsm_$name.log]
+    catch {exec vvp -N $image > $log 2>@1}
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    if {![bench_finished $output]} {
         puts stderr "fsm: the $name bench did not finish\n$output"
         exit 1
     }

@@ -32,7 +32,7 @@ proc untrimmed_samples {spec corner} {
     set values {}
     foreach folder [lsort [glob -nocomplain -type d [file join $spec calibrate ${corner}*]]] {
         set tail [file tail $folder]
-        if {$tail ne $corner && ![regexp "^${corner}_s\\d+\$" $tail]} continue
+        if {![regexp "^${corner}_sample_\\d+\$" $tail]} continue
         set channel [open [file join $folder run.log]]
         set text [read $channel]
         close $channel

@@ -66,46 +66,54 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 ## 2 Results
 
 The figures below come from `signoff run signoff/tekcmp.toml` in a fresh-clone
-run of `.ci/run` on 2026-12-25 (commit f607371), with the core extracted from
+run of `.ci/run` on 2026-12-25 (commit 4c44f1d), with the core extracted from
 its drawn layout and the trim DAC, calibration switch and gain stage
 schematic. Offsets under mismatch use 20 fixed-seed samples at each corner,
-and `calibrate` injects the channel's input noise during calibration. After
-that run, the capacitor that narrows the bandwidth during calibration was given
-a hold switch to vss. The rows marked with an asterisk come from `signoff sim`
-runs of that final design (extracted core). For the others, the final design
-was run only in part: `channel` at tt (0 wrong decisions, 186.7 uW) and 16 of
-the 20 `calibrate` samples at tt and ss_cold (worst residual 131 and 103 nA).
+and `calibrate` injects the channel's input noise during calibration. The
+datasheet (`doc/datasheet.rst`) gives the same figures with the main curves,
+the model's parameters and the pins.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Wrong decisions after calibration | 0 | 0 | 0 | 0 | `channel` |
 | Calibration cycles | at most 40 | 33 | 33 | 33 | `channel` |
 | Supply power while comparing | at most 400 uW | 186.7 uW | | | `channel` |
-| Residual offset, worst of 20 samples | at most 200 nA | 152 nA | 120 nA | 157 nA | `calibrate` |
-| Untrimmed offset, shunt and its compensation included | reported | -2140 to 1518 nA over all 60 samples | | | `calibrate` |
-| Untrimmed offset, mean plus and minus 3 sigma | within 3544 nA | -2092 to 2117 nA | -1686 to 2293 nA | -2703 to 1754 nA | `calibrate` (computed from the run's samples; the row judged tt only in that run) |
+| Residual offset, worst of 20 samples | at most 200 nA | 131.0 nA | 103.1 nA | 135.3 nA | `calibrate` |
+| Untrimmed offset, shunt and its compensation included | reported | -1998 to 1365 nA over all 60 samples | | | `calibrate` |
+| Untrimmed offset, mean plus and minus 3 sigma | within 3544 nA | -1967 to 2048 nA | -1589 to 2234 nA | -2504 to 1712 nA | `calibrate` |
 | Converge low and high, residual | at most 200 nA | at most 3.8 nA, codes 1 and 62 at every corner | | | `converge` |
-| Trim step | 119 to 131 nA | 123.8 to 129.2 nA | | | `converge` |
-| Drift from 27 C to 0 C and 100 C, worst of 10 samples | at most 1 uA | 0.37 uA | | | `drift` |
+| Trim step | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.2 nA | `converge` |
+| Drift from 27 C to 0 C and 100 C, worst of 10 samples | at most 1 uA | 0.41 uA | | | `drift` |
 | Shunt's share of the drift | reported | -0.18 uA | | | `drift` |
-| Delay, 0.8 uA past the trip * | at most 10 ns | 7.19 ns | 8.83 ns | 6.85 ns | `delay` |
-| DC input resistance * | at most 10 kohm | 1.48 kohm | 2.38 kohm | 1.64 kohm | `rin` |
-| Nominal offset at code 32, shunt counted * | within 500 nA | 32 nA | 327 nA | -378 nA | `rin` |
-| `vcn` below `vdd` * | at least 0.2 V | 0.443 V | 0.205 V | 0.716 V | `rin` |
+| Delay, 0.8 uA past the trip, worst edge | at most 10 ns | 7.19 ns | 8.83 ns | 6.85 ns | `delay` |
+| DC input resistance | at most 10 kohm | 1.48 kohm | 2.38 kohm | 1.64 kohm | `rin` |
+| Nominal offset at code 32, shunt counted | within 500 nA | 31.8 nA | 326.7 nA | -378.4 nA | `rin` |
+| `vcn` below `vdd` | at least 0.2 V | 0.443 V | 0.205 V | 0.716 V | `rin` |
 | Saturation margin of the matched devices | at least 0 V | 19.9 mV | 31.9 mV | 3.1 mV | `saturation` (DC, schematic devices) |
 | Replica loop overshoot | at most 10 % | 0.004 % | 0.010 % | 0.057 % | `replica_loop` |
 | DAC sink and feed loop overshoot | at most 10 % | under 1 % | under 1 % | under 1 % | `dac_loop` (schematic) |
 | DAC fixed sink error | at most 0.25 LSB | 0.006 LSB | 0.0004 LSB | 0.098 LSB | `dac_loop` (schematic) |
-| Input-referred noise, estimate from `.noise` | reported | 61 to 82 nA over the corners | | | `noise` |
+| Input-referred noise, estimate from `.noise` | reported | 70.8 nA | 61.5 nA | 81.7 nA | `noise` |
+| Model against transistors, 1 uA step delay | at most 25 % | 1.7 % | 4.9 % | 0.1 % | `model` |
+| Trim step taken by the model, codes 16 and 48 | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.2 nA | `model` |
+| FSM bench around the model, failed checks | 0 | 0 | | | `fsm`, Icarus |
 | FSM outputs unknown after reset | 0 | 0 | | | `fsm`, Icarus |
+| FSM routed, detailed-route violations | 0 | 0 | | | `flow`, ORFS |
+| FSM setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 35.91 ns | | | `flow`, routed parasitics |
+| FSM hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.130 ns | | | `flow`, routed parasitics |
+| Routed FSM netlist around the model, failed checks | 0 | 0 | | | `flow`, kit cell models without timing |
 | Core area | reported | 18404 um2 | | | layout |
 
 The drawn core passes the kit's DRC and LVS (`signoff run signoff/tekcmp_core.toml`),
 and its input resistance alone, with `b` loaded by the gain stage, is the row
-`core_input_resistance` there. Rows that are not met, and parts that are not
-built yet, are listed with their reasons in `signoff/pending`. The corner
-crossings outside CI are recorded in `doc/crossings.rst`, and the review
-findings with their fixes in `doc/design_review.rst`.
+`core_input_resistance` there. The four planted faults (a load resistor of
+the gain stage ten times too long, a unit missing from the trim DAC's PMOS diode, a
+floating dummy gate in the layout, and an FSM that releases after the fifth
+bit) are each caught by the row they name. Rows that are not met, and parts
+that are not built yet, are listed with their reasons in `signoff/pending`.
+The records on the model outside CI are in `doc/records.rst`, the corner
+crossings in `doc/crossings.rst`, and the review findings with their fixes in
+`doc/design_review.rst`.
 
 ## 3 Use
 
