@@ -111,13 +111,14 @@ stay low for 6 us after the supply and ``ibias`` are up. The settling takes
 LSB in 1.9 to 2.3 us (``dac_loop`` bench, schematic).
 
 Calibration starts when ``rst_n`` is released and takes 33 clock cycles
-(1.65 us at 20 MHz). The column's cells must stay off while ``col_en`` is
+(1.65 us at 20 MHz). The FSM synchronises the release itself, so ``rst_n``
+may rise at any time against the clock. The column's cells must stay off while ``col_en`` is
 low, and ``ical`` must equal ``ith``. The sequence is listed below.
 
 ==========  ==========================================================================
 Cycles      Action
 ==========  ==========================================================================
-1 to 2      settling, code 32 with ``cal`` and ``round`` high
+1 to 2      reset synchroniser, code 32 settles with ``cal`` and ``round`` high
 3 to 32     six bits of five cycles each, MSB first
 33          release: ``cal`` and ``round`` fall, ``col_en`` and ``done`` rise
 ==========  ==========================================================================
@@ -140,7 +141,7 @@ shunt's current over the corners, so the net current into ``in`` is
 ============================
 
 The figures below come from the sign-off run of a fresh clone with
-``.ci/run`` on 2026-12-25 (commit 4c44f1d, ``signoff run
+``.ci/run`` on 2026-12-25 (commit e8c9547, ``signoff run
 signoff/tekcmp.toml``). The core is simulated as extracted from its layout,
 and the trim DAC, calibration switch and gain stage as schematics with
 estimated wire loads. Offsets under mismatch use 20 fixed-seed samples at
@@ -253,8 +254,9 @@ LSB, V_IN0 and R_IN, and steps of 0.2, 0.5, 1, 2 and 5 uA past the trip, each
 from 1.2 uA on the other side, give T0 and TAU of each edge by least squares.
 The bench then runs the model in Icarus with the ``delay`` bench's 1 uA step
 about the model's own trip and compares its delay with the transistors'. The
-parameters of each corner are listed below (``signoff sim`` runs of the
-``model`` bench at each corner, 2026-12-25).
+parameters of each corner are listed below (``model`` bench in the sign-off
+run named in section 5, whose figures equal those of this bench's own
+``signoff sim`` runs at each corner).
 
 ==========================  ==============  ==============  ==============
 Parameter                   tt              ss_cold         ff_hot
@@ -271,8 +273,10 @@ Worst fit error             3.4 %           8.7 %           2.0 %
 Model against transistors   1.7 %           4.9 %           0.1 %
 ==========================  ==============  ==============  ==============
 
-The model's defaults are the typical figures. The specification holds the
-model to 25 % on the 1 uA step (row ``model_delay``).
+The model's defaults are the typical figures. For another corner, its
+parameters are overridden with the figures that the ``model`` bench writes
+into ``model_params.txt`` in that corner's run folder. The specification
+holds the model to 25 % on the 1 uA step (row ``model_delay``).
 
 Records too long for CI run on the model (``make records``): the residual
 offset over 1000 draws of the untrimmed offset's distribution at each corner,
@@ -314,8 +318,8 @@ The core (comparator stage, threshold mirror and bias generator) is drawn by
 its replica, M3 with its reference and the two halves of the threshold
 mirror are each interdigitated in common centroid, with dummies at both ends
 of each matched row and a substrate or well tap strip along every row. The
-core measures 152 by 121 um
-(18404 um2). It passes the kit's DRC and LVS in
+core's bounding box is 18404 um2 (152 by 121 um, row ``core_area`` of the
+sign-off run named in section 5). It passes the kit's DRC and LVS in
 ``signoff run signoff/tekcmp_core.toml``, and every bench of the channel
 simulates its netlist extracted by Magic. The trim DAC, the calibration
 switch and the gain stage stay schematic, with estimated wire loads.

@@ -9,7 +9,7 @@ Records too long for CI run on the real-number model (``make records``).
 Each corner's model parameters are read from the ``model`` bench of a whole
 sign-off run, and the untrimmed offset's mean and sigma from the 20
 ``calibrate`` samples of the same run. The record below used the sign-off
-run of a fresh clone with ``.ci/run`` on 2026-12-25 (commit 4c44f1d), with
+run of a fresh clone with ``.ci/run`` on 2026-12-25 (commit e8c9547), with
 ``make records SIGNOFF_RUN=<that run's build/signoff/tekcmp>``.
 
 The residual record draws 1000 untrimmed offsets from a normal distribution

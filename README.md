@@ -66,7 +66,9 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 ## 2 Results
 
 The figures below come from `signoff run signoff/tekcmp.toml` in a fresh-clone
-run of `.ci/run` on 2026-12-25 (commit 4c44f1d), with the core extracted from
+run of `.ci/run` on 2026-12-25 (commit e8c9547, SIGNOFF PASS for this
+configuration and SIGNOFF OPEN for the core's own, whose open rows are the
+rule script's), with the core extracted from
 its drawn layout and the trim DAC, calibration switch and gain stage
 schematic. Offsets under mismatch use 20 fixed-seed samples at each corner,
 and `calibrate` injects the channel's input noise during calibration. The
@@ -123,8 +125,10 @@ in co-simulation, then 19 decisions) is the main job:
     make channel
 
 The tests build everything from source, including the core's GDS, run the
-FSM's Icarus test, the rule script's tests and the drawn core's rule figures,
-and then the sign-off on every configuration in `signoff/`:
+FSM's Icarus test, the tests of the measurement scripts, the rule script's
+tests and the drawn core's rule figures, and then the sign-off on every
+configuration in `signoff/`, which also runs the model bench, the FSM benches
+and the FSM's flow:
 
     make test
 
@@ -139,6 +143,7 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core into `build/layout/tekcmp_core.gds` |
+| `make rtl` | compiles the FSM for co-simulation and its Icarus test |
 | `make plots` | remakes the committed plots in `doc/plots/`: the drawn core, and the datasheet curves (delay against overdrive, trip transfer, trim transfer, offset against temperature, input resistance) from `signoff sim plots/plots.toml` runs on the extracted core, outside CI (about 16 CPU minutes on two cores); the residual offset plot reads the last sign-off run's table, so `make signoff` must run first |
 | `make flow` | takes the calibration FSM through the stock OpenROAD flow into `build/flow/` and prints its route violations, worst slacks and the routed netlist's bench failures |
 | `make records` | residual offset over 1000 draws and the full trim transfer on the model at each corner, with parameters and offset spread from a whole sign-off run (`SIGNOFF_RUN`, default `build/signoff/tekcmp`), a record outside CI (see `doc/records.rst`) |
