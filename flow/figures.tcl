@@ -4,19 +4,10 @@
 
 namespace eval figures {}
 
-proc figures::read_text {path} {
-    if {![file isfile $path]} {
-        error "missing file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] .. benches common figures.tcl]
 
-# A plain decimal number, so that INF, NaN and truncated values are refused.
 proc figures::number {text what} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
+    if {![is_number $text]} {
         error "$what is not a number: '$text'"
     }
     return [expr {double($text)}]

@@ -5,7 +5,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow figures.tcl]
-source [file join $root benches common figures.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -13,7 +12,7 @@ proc fail {message} {
 }
 
 proc tail {path {count 20}} {
-    if {[catch {figures::read_text $path} text]} {
+    if {[catch {read_text $path} text]} {
         return ""
     }
     return [join [lrange [split [string trimright $text] "\n"] end-[expr {$count - 1}] end] "\n"]
@@ -124,7 +123,7 @@ if {[catch {exec iverilog -g2012 -gno-specify -o $image \
     fail "the routed netlist did not compile, see $bench_log\n[tail $bench_log]"
 }
 if {[catch {exec vvp -N $image >& $bench_log}] || [catch {
-        set text [figures::read_text $bench_log]
+        set text [read_text $bench_log]
         if {![bench_finished $text]} {
             error "the bench did not finish"
         }
@@ -134,7 +133,7 @@ if {[catch {exec vvp -N $image >& $bench_log}] || [catch {
 }
 
 # Size, for the record only
-set text [figures::read_text $log]
+set text [read_text $log]
 foreach {pattern name} {
     {^Design area (\S+ um\^2 \S+ utilization)} area
     {^(cells \d+)}                             cells

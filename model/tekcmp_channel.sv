@@ -71,7 +71,6 @@ module tekcmp_channel #(
   real     level  = 0.0;
   real     target = 0.0;
   realtime moved  = 0.0;
-  logic    decided = 1'b0;
   int      serial  = 0;
 
   function automatic real tau_towards(input real from, input real to);
@@ -91,8 +90,7 @@ module tekcmp_channel #(
     serial = serial + 1;
 
     if (!biased) begin
-      decided = 1'bx;
-      cmp     = 1'bx;
+      cmp = 1'bx;
     end else if ((target > 0.0) != (level > 0.0) && target != 0.0) begin
       tau = tau_towards(level, target);
       schedule_crossing(serial, target > 0.0, 1.0e9 * tau * $ln((level - target) / -target));
@@ -104,10 +102,7 @@ module tekcmp_channel #(
     fork
       begin
         #(after_ns);
-        if (ticket == serial) begin
-          decided = rising;
-          cmp <= #(1.0e9 * (rising ? RISE_T0 : FALL_T0)) rising;
-        end
+        if (ticket == serial) cmp <= #(1.0e9 * (rising ? RISE_T0 : FALL_T0)) rising;
       end
     join_none
   endtask

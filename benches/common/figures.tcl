@@ -2,6 +2,23 @@
 # figures.tcl    Figures read from a simulator's printout
 # =============================================================================
 
+# Whole text of a file. A missing file is an error.
+proc read_text {path} {
+    if {![file isfile $path]} {
+        error "missing file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A plain decimal number, so that INF, NaN, hex and truncated values are
+# refused.
+proc is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # Value of the one line "NAME = NUMBER" in text. A missing, repeated or
 # garbled line is an error, never a zero.
 proc figure {text name} {
@@ -16,7 +33,7 @@ proc figure {text name} {
         error "$name: [llength $values] lines, not one"
     }
     set value [lindex $values 0]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+    if {![is_number $value]} {
         error "$name: '$value' is not a number"
     }
     return [expr {double($value)}]

@@ -27,9 +27,7 @@ foreach {name sources} $benches {
     # own end line tells a finished run from a crash.
     set log [file join $work fsm_$name.log]
     catch {exec vvp -N $image > $log 2>@1}
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
+    set output [read_text $log]
     if {![bench_finished $output]} {
         puts stderr "fsm: the $name bench did not finish\n$output"
         exit 1

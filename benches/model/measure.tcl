@@ -2,16 +2,10 @@
 # measure.tcl    Measurements of the channel model bench
 # =============================================================================
 
-namespace eval measure {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-}
+namespace eval measure {}
 
 source [file join [file dirname [file normalize [info script]]] .. common waveform.tcl]
-
-proc measure::is_number {text} {
-    variable number
-    return [regexp $number $text]
-}
+source [file join [file dirname [file normalize [info script]]] .. common figures.tcl]
 
 # -----------------------------------------------------------------------------
 # Tables and figure files
@@ -24,9 +18,7 @@ proc measure::read_table {path} {
     if {![file readable $path]} {
         error "table $path is missing"
     }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [split [string trim [read_text $path]] "\n"]
     if {[llength $lines] < 3} {
         error "table $path holds fewer than two rows"
     }
@@ -101,10 +93,7 @@ proc measure::read_figures {path required} {
     if {![file readable $path]} {
         error "figure file $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [parse_figures $text $required $path]
+    return [parse_figures [read_text $path] $required $path]
 }
 
 proc measure::write_figures {path figures {heading ""}} {

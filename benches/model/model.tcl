@@ -64,18 +64,14 @@ proc step_plan {} {
 # the netlist supplies. signoff does the same for a deck.
 proc write_setup {path header netlist points stop} {
     global root
-    set channel [open $netlist]
-    set cells [regexp -all -inline -line {^\.subckt\s+(\S+)} [read $channel]]
-    close $channel
+    set cells [regexp -all -inline -line {^\.subckt\s+(\S+)} [read_text $netlist]]
     set supplied {}
     foreach {match name} $cells {
         lappend supplied [string tolower $name]
     }
 
     set rig_dir [file join $root benches common]
-    set channel [open [file join $rig_dir rig.sp]]
-    set rig [split [read $channel] "\n"]
-    close $channel
+    set rig [split [read_text [file join $rig_dir rig.sp]] "\n"]
 
     set out [open $path w]
     puts $out ".include $header"
@@ -129,13 +125,11 @@ proc main {} {
     set stop [expr {$stop + 10.0e-9}]
     write_setup setup.sp $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $points $stop
     run_tool blocks.log ngspice -b [file join $bench_dir blocks.sp]
-    set channel [open blocks.log]
-    set log [read $channel]
-    close $channel
+    set log [read_text blocks.log]
     if {[regexp -nocase -line {^\s*error.*$|^.*(timestep too small|aborted).*$} $log line]} {
         error "ngspice: [string trim $line]"
     }
-    if {![regexp -line {^placed_trip_a = (\S+)$} $log -> placed] || ![measure::is_number $placed]} {
+    if {![regexp -line {^placed_trip_a = (\S+)$} $log -> placed] || ![is_number $placed]} {
         error "ngspice did not place the steps"
     }
 

@@ -33,10 +33,7 @@ proc untrimmed_samples {spec corner} {
     foreach folder [lsort [glob -nocomplain -type d [file join $spec calibrate ${corner}*]]] {
         set tail [file tail $folder]
         if {![regexp "^${corner}_sample_\\d+\$" $tail]} continue
-        set channel [open [file join $folder run.log]]
-        set text [read $channel]
-        close $channel
-        if {[catch {figure $text untrimmed_na} value]} {
+        if {[catch {figure [read_text [file join $folder run.log]] untrimmed_na} value]} {
             error "$folder: $value"
         }
         lappend values $value
