@@ -194,6 +194,20 @@ XUR13   vbp     vbp     vbpc    vdd  tekcmp_trimdac_unit
 XUR14   vbp     vbp     vbpc    vdd  tekcmp_trimdac_unit
 XUR15   vbp     vbp     vbpc    vdd  tekcmp_trimdac_unit
 
+* start-up pull-down
+* After power-up the 2 uA of XMNPC alone took 1.5 us to discharge the unit
+* gates to vbp at ss_hot. While the detector source carries less than its
+* sink, dx stays low, up is high and XMDN pulls vbp down. Once the detector
+* reaches half of its settled current, dx rises and XMDN is off. A PMOS
+* pull-down gated by dx directly stalled a threshold above vss, which at
+* ss_hot is above the level of vbp. A vbp pulled below its level is
+* restored quickly by the sixteen diode units.
+XMDS    dx      vbp     vdd     vdd  sg13_lv_pmos w=2u    l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u                      $ detector, about 500 nA once vbp has settled
+XMDK    dx      vbn     vss     vss  sg13_lv_nmos w=4u    l=4u    ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u                      $ four half-LSB fingers, 250 nA
+XMDIN   up      dx      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDIP   up      dx      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDN    vbp     up      vss     vss  sg13_lv_nmos w=0.5u  l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ pull-down, a few microamps while up is high
+
 * PMOS cascode bias
 XMNQC   vbpc    ibn     xpc     vss  sg13_lv_nmos w=8u    l=2u    ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u                     $ 250 nA, 4 fingers
 XMNQB   xpc     vbn     vss     vss  sg13_lv_nmos w=4u    l=4u    ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u
@@ -221,4 +235,6 @@ XCcodeb4  codeb4  vss     cparasitic c=5f
 XCcodeb5  codeb5  vss     cparasitic c=5f
 XCround   round   vss     cparasitic c=5f
 XCroundb  roundb  vss     cparasitic c=5f
+XCdx      dx      vss     cparasitic c=2f
+XCup      up      vss     cparasitic c=2f
 .ends
