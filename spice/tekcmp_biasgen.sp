@@ -63,16 +63,17 @@ XMOH  vcg   og    vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p  ad=0.34p
 
 * start-up boost
 * While the replica carries less than about 80 % of its 20 uA, the copy of
-* XM1R loses to the 2 uA source and sx rises. XMSN then pulls oa down, so XMOE
-* charges vcg with several microamps, and XMSG holds og at vss, so XMOH is off.
-* XMSG is needed because br sits near vdd after power-up, where XMOA is out of
-* saturation and conducts backwards from ot into oa, which would turn XMOB
-* and XMOH on as well. In operation the copy holds sx near vss, so both
-* switches are off and the loop is left as it was.
+* XM1R loses to the 2 uA source, sx rises, sxb falls and XMSP charges vcg
+* with several microamps. Without it br sits near vdd after power-up, where
+* XMOA drops out of saturation and XMOB takes part of the tail, so only about
+* 0.3 uA reached vcg at ss_hot. In operation sx stays about 0.1 V above vss
+* and the inverter holds the gate of XMSP at vdd. Switches gated by sx itself
+* leaked enough at ff_hot to move vcg by 3 mV.
 XMSR  sx    vbp   vdd  vdd  sg13_lv_pmos w=6u   l=1.5u        as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 XMSC  sx    inr   vss  vss  sg13_lv_nmos w=3u   l=2u          as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
-XMSN  oa    sx    vss  vss  sg13_lv_nmos w=0.5u l=2u          as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
-XMSG  og    sx    vss  vss  sg13_lv_nmos w=0.5u l=2u          as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSIN sxb   sx    vss  vss  sg13_lv_nmos w=0.5u l=0.5u        as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSIP sxb   sx    vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u        as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSP  vcg   sxb   vdd  vdd  sg13_lv_pmos w=1u   l=2u          as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
 * compensation, about 5 pF of gate on vcg
 * The wiring on br puts its pole near the amplifier's own, so vcg is made the
