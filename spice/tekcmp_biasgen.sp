@@ -68,7 +68,9 @@ XMOH  vcg   og    vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p  ad=0.34p
 * XMOA drops out of saturation and XMOB takes part of the tail, so only about
 * 0.3 uA reached vcg at ss_hot. In operation sx stays about 0.1 V above vss
 * and the inverter holds the gate of XMSP at vdd. Switches gated by sx itself
-* leaked enough at ff_hot to move vcg by 3 mV.
+* leaked enough at ff_hot to move vcg by 3 mV. XMSC at 3/24 of XM1R against
+* the 2 uA of XMSR sets the 80 % point, and XMSP is 2 um long to keep its
+* current at ff_hot moderate.
 XMSR  sx    vbp   vdd  vdd  sg13_lv_pmos w=6u   l=1.5u        as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
 XMSC  sx    inr   vss  vss  sg13_lv_nmos w=3u   l=2u          as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
 XMSIN sxb   sx    vss  vss  sg13_lv_nmos w=0.5u l=0.5u        as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u

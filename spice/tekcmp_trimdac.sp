@@ -165,8 +165,8 @@ XMNHB   xhalf   vbn     vss     vss  sg13_lv_nmos w=1u    l=4u          as=0.34p
 
 * PMOS source bias
 * Sixteen units form the PMOS diode, so vbp copies the unit operating point.
-* The 2 uA through it discharges the gates of every unit after power-up, so
-* it sets how soon the DAC settles.
+* After power-up the start-up pull-down below brings vbp most of the way, and
+* the 2 uA through the diode sets the last part of the DAC's settling.
 * XMNPB copies XMNRB only with its drain at vbn. An ibn-gated cascode left
 * xpb high, because XMNRC runs at a far lower drain voltage than its copy,
 * and the LSB came out heavy at ff_hot. XMNPA regulates xpb as XMNFA does
@@ -204,9 +204,9 @@ XUR15   vbp     vbp     vbpc    vdd  tekcmp_trimdac_unit
 * restored quickly by the sixteen diode units.
 XMDS    dx      vbp     vdd     vdd  sg13_lv_pmos w=2u    l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u                      $ detector, about 500 nA once vbp has settled
 XMDK    dx      vbn     vss     vss  sg13_lv_nmos w=4u    l=4u    ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u                      $ four half-LSB fingers, 250 nA
-XMDIN   up      dx      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDIN   up      dx      vss     vss  sg13_lv_nmos w=0.5u  l=0.5u        as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ small inverter, drives only XMDN
 XMDIP   up      dx      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.5u        as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMDN    vbp     up      vss     vss  sg13_lv_nmos w=0.5u  l=1u          as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ pull-down, a few microamps while up is high
+XMDN    vbp     up      vss     vss  sg13_lv_nmos w=0.5u  l=4u          as=0.17p ad=0.17p ps=1.68u pd=1.68u                      $ pull-down; 4 um long, so it leaks little into vbp at ff_hot
 
 * PMOS cascode bias
 XMNQC   vbpc    ibn     xpc     vss  sg13_lv_nmos w=8u    l=2u    ng=4  as=2.12p ad=1.52p ps=14.12u pd=9.52u                     $ 250 nA, 4 fingers

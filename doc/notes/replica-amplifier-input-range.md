@@ -45,11 +45,11 @@ on its own. The compensation, the tail and the pair are unchanged, so the
 loop's step response is too.
 
 The settling times after the fix are given below (startup bench, extracted
-core, runs `a5x_startup_CORNER`).
+core, runs `a6x_startup_CORNER`).
 
 | Corner | `vcg` | DAC | Settled |
 |---|---|---|---|
-| tt | 1.06 us | 1.32 us | 1.32 us |
-| ss_cold | 1.00 us | 1.80 us | 1.80 us |
-| ff_hot | 1.32 us | 1.52 us | 1.52 us |
-| ss_hot | 1.29 us | 1.88 us | 1.88 us |
+| tt | 1.06 us | 1.58 us | 1.58 us |
+| ss_cold | 0.99 us | 1.74 us | 1.74 us |
+| ff_hot | 1.32 us | 1.35 us | 1.35 us |
+| ss_hot | 1.28 us | 1.93 us | 1.93 us |

@@ -19,4 +19,5 @@ extracted core, run `rin_ext_ffhot`, against the landed design in run
 
 The boost now sources current into `vcg` from a PMOS, XMSP, whose gate an
 inverter drives from `sx`. In operation the gate sits at `vdd`, and `vcg` at
-ff_hot is 0.4321 V again (rin bench, ff_hot, run `a5x_rin_ff_hot`).
+ff_hot is 0.4321 V again (rin bench, ff_hot, extracted core, run
+`a5x_rin_ff_hot`).
