@@ -191,16 +191,16 @@ def resistor(name):
 
 ROWS = [
     [[resistor("XRB"), resistor("XRR")], plain("XMNB", "XMNBC"), plain("XMNP", "XMNPC"),
-     plain("XMVN1", "XMVN2", "XMVC")],
+     plain("XMVN1", "XMVN2", "XMVC"), plain("XMSC", "XMSIN")],
     [[resistor("XRP")], plain("XMOT"), centroid(["XMOA", "XMOB"], split=2, dummies=False),
      plain("XMOG", "XMOH", "XNT", "XMCG")],
-    [centroid(["XM1", "XM1R"], shared="drain"), plain("XMSC", "XMSIN")],
+    [centroid(["XM1", "XM1R"], shared="drain")],
     [centroid(["XMR1", "XMR2"]), centroid(["XMR1C", "XMR2C"], shared="drain"),
      centroid(["XM2", "XM2R"], shared="source")],
     [centroid(["XM2C", "XM2CR"], shared="drain")],
-    [plain("XMOC", "XMOD", "XMOE", "XMOF", "XPT", "XMSR", "XMSIP", "XMSP"),
+    [plain("XMOC", "XMOD", "XMOE", "XMOF", "XPT"),
      centroid(["XM3C", "XM3CR", "XMPRC"], shared="drain"), plain("XMPNC")],
-    [centroid(["XM3", "XM3R", "XMPN", "XMPR", "XMPVN", "XMPVC"])],
+    [centroid(["XM3", "XM3R", "XMPN", "XMPR", "XMPVN", "XMPVC"]), plain("XMSR", "XMSIP", "XMSP")],
 ]
 
 # -----------------------------------------------------------------------------

@@ -199,7 +199,7 @@ XUR15   vbp     vbp     vbpc    vdd  tekcmp_trimdac_unit
 * gates to vbp at ss_hot. While the detector source carries less than its
 * sink, dx stays low, up is high and XMDN pulls vbp down. Once the detector
 * reaches half of its settled current, dx rises and XMDN is off. A PMOS
-* pull-down gated by dx directly stalled a threshold above vss, which at
+* pull-down gated by dx directly stalled one threshold above its gate, which at
 * ss_hot is above the level of vbp. A vbp pulled below its level is
 * restored quickly by the sixteen diode units.
 XMDS    dx      vbp     vdd     vdd  sg13_lv_pmos w=2u    l=2u          as=0.68p ad=0.68p ps=4.68u pd=4.68u                      $ detector, about 500 nA once vbp has settled
