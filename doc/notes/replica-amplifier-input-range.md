@@ -44,12 +44,20 @@ replica reaches that current, `sx` falls to about 0.1 V, `sxb` rises to
 on its own. The compensation, the tail and the pair are unchanged, so the
 loop's step response is too.
 
-The settling times after the fix are given below (startup bench, extracted
-core, runs `a6x_startup_CORNER`).
+The five devices are drawn in the bottom NMOS row and the top PMOS row of
+the core, so the extracted wiring on `in` and `b` stays at 36.6 fF and
+15.6 fF as before. The settling times after the fix are given below
+(startup bench, extracted core, runs `a7x_startup_CORNER`).
 
 | Corner | `vcg` | DAC | Settled |
 |---|---|---|---|
 | tt | 1.06 us | 1.58 us | 1.58 us |
-| ss_cold | 0.99 us | 1.74 us | 1.74 us |
-| ff_hot | 1.32 us | 1.35 us | 1.35 us |
-| ss_hot | 1.28 us | 1.93 us | 1.93 us |
+| ss_cold | 1.00 us | 1.74 us | 1.74 us |
+| ff_hot | 1.31 us | 1.36 us | 1.36 us |
+| ss_hot | 1.29 us | 1.93 us | 1.93 us |
+
+Over mismatch seeds 1 to 5 at ss_hot the bias settles in 1.91 to 1.93 us
+(startup bench, extracted core, run `a6x_startup_mc_ss_hot`), and the
+channel bench at ss_hot, still releasing reset at 6.2 us, settles on code 32
+in 33 cycles with no wrong decision (extracted core, run
+`a6x_channel_ss_hot`).

@@ -18,6 +18,7 @@ extracted core, run `rin_ext_ffhot`, against the landed design in run
 (saturation bench, ff_hot, run `sat_ffhot`).
 
 The boost now sources current into `vcg` from a PMOS, XMSP, whose gate an
-inverter drives from `sx`. In operation the gate sits at `vdd`, and `vcg` at
+inverter drives from `sx`. In operation the gate sits at `vdd`, `vcg` at
 ff_hot is 0.4321 V again (rin bench, ff_hot, extracted core, run
-`a5x_rin_ff_hot`).
+`a5x_rin_ff_hot`), and the saturation margin there is 3.1 mV (saturation
+bench, ff_hot, run `a6x_saturation_ff_hot`).
