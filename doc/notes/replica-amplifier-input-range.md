@@ -60,4 +60,4 @@ Over mismatch seeds 1 to 5 at ss_hot the bias settles in 1.91 to 1.93 us
 (startup bench, extracted core, run `a6x_startup_mc_ss_hot`), and the
 channel bench at ss_hot, still releasing reset at 6.2 us, settles on code 32
 in 33 cycles with no wrong decision (extracted core, run
-`a6x_channel_ss_hot`).
+`a7x_channel_ss_hot`).
