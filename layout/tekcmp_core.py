@@ -68,6 +68,11 @@ NETS = {
     "XMOG":  ("og",   "og",    "vss"),
     "XMOH":  ("vcg",  "og",    "vss"),
     "XMCG":  ("vss",  "vcg",   "vss"),
+    "XMSR":  ("sx",   "vbp",   "vdd"),
+    "XMSC":  ("sx",   "inr",   "vss"),
+    "XMSIN": ("sxb",  "sx",    "vss"),
+    "XMSIP": ("sxb",  "sx",    "vdd"),
+    "XMSP":  ("vcg",  "sxb",   "vdd"),
     "XMPVN": ("vcn",  "vbp",   "vdd"),
     "XMVN2": ("vcn",  "vcn",   "vnm"),
     "XMVN1": ("vnm",  "vnm",   "vss"),
@@ -186,7 +191,7 @@ def resistor(name):
 
 ROWS = [
     [[resistor("XRB"), resistor("XRR")], plain("XMNB", "XMNBC"), plain("XMNP", "XMNPC"),
-     plain("XMVN1", "XMVN2", "XMVC")],
+     plain("XMVN1", "XMVN2", "XMVC"), plain("XMSC", "XMSIN")],
     [[resistor("XRP")], plain("XMOT"), centroid(["XMOA", "XMOB"], split=2, dummies=False),
      plain("XMOG", "XMOH", "XNT", "XMCG")],
     [centroid(["XM1", "XM1R"], shared="drain")],
@@ -195,7 +200,7 @@ ROWS = [
     [centroid(["XM2C", "XM2CR"], shared="drain")],
     [plain("XMOC", "XMOD", "XMOE", "XMOF", "XPT"),
      centroid(["XM3C", "XM3CR", "XMPRC"], shared="drain"), plain("XMPNC")],
-    [centroid(["XM3", "XM3R", "XMPN", "XMPR", "XMPVN", "XMPVC"])],
+    [centroid(["XM3", "XM3R", "XMPN", "XMPR", "XMPVN", "XMPVC"]), plain("XMSR", "XMSIP", "XMSP")],
 ]
 
 # -----------------------------------------------------------------------------

@@ -61,6 +61,22 @@ XMOF  og    ob    vdd  vdd  sg13_lv_pmos w=1u   l=2u          as=0.34p  ad=0.34p
 XMOG  og    og    vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 XMOH  vcg   og    vss  vss  sg13_lv_nmos w=1u   l=2u          as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
 
+* start-up boost
+* While the replica carries less than about 80 % of its 20 uA, the copy of
+* XM1R loses to the 2 uA source, sx rises, sxb falls and XMSP charges vcg
+* with several microamps. Without it br sits near vdd after power-up, where
+* XMOA drops out of saturation and XMOB takes part of the tail, so only about
+* 0.3 uA reached vcg at ss_hot. In operation sx stays about 0.1 V above vss
+* and the inverter holds the gate of XMSP at vdd. Switches gated by sx itself
+* leaked enough at ff_hot to move vcg by 3 mV. XMSC at 3/24 of XM1R against
+* the 2 uA of XMSR sets the 80 % point, and XMSP is 2 um long to keep its
+* current at ff_hot moderate.
+XMSR  sx    vbp   vdd  vdd  sg13_lv_pmos w=6u   l=1.5u        as=2.04p  ad=2.04p  ps=12.68u pd=12.68u
+XMSC  sx    inr   vss  vss  sg13_lv_nmos w=3u   l=2u          as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XMSIN sxb   sx    vss  vss  sg13_lv_nmos w=0.5u l=0.5u        as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSIP sxb   sx    vdd  vdd  sg13_lv_pmos w=0.5u l=0.5u        as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+XMSP  vcg   sxb   vdd  vdd  sg13_lv_pmos w=1u   l=2u          as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
 * compensation, about 5 pF of gate on vcg
 * The wiring on br puts its pole near the amplifier's own, so vcg is made the
 * dominant pole of the loop. Half this area, with the earlier 17 um rhigh in
