@@ -66,15 +66,17 @@ end
 * Trip at the settled code, released
 * -----------------------------------------------------------------------------
 
-* Each trip is found on a 100 nA grid, then swept again on the 5 nA grid
-* about it.
+* Each trip is found on a 100 nA grid, then swept again on the 5 nA grid about
+* it. Each sweep starts three points early and reads nothing there, because
+* where the first point comes from ngspice's transient fallback (ss_hot) it and
+* the next one can be off the solution.
 alterparam usefsm = 0
 alterparam code_static = $fsm_code
 alterparam cal_static = 0
 alterparam round_static = 0
 reset
 if $done_ok = 1
-  dc icol 6u 16u 0.1u
+  dc icol 5.7u 16u 0.1u
   meas dc swept5 find v(fsm_code5) at=6u
   meas dc swept4 find v(fsm_code4) at=6u
   meas dc swept3 find v(fsm_code3) at=6u
@@ -85,12 +87,14 @@ if $done_ok = 1
   let code_swept = 32*(swept5 gt swept_level) + 16*(swept4 gt swept_level) + 8*(swept3 gt swept_level) + 4*(swept2 gt swept_level) + 2*(swept1 gt swept_level) + (swept0 gt swept_level)
   set swept_code = $&code_swept
   print code_swept
-  meas dc trip_coarse when v(cmp)=v(half)
+  meas dc trip_coarse when v(cmp)=v(half) from=6u
   let fine_start = 6u + 5n * floor((trip_coarse - 150n - 6u) / 5n)
   let fine_stop  = fine_start + 300n
-  dc icol $&fine_start $&fine_stop 5n
-  meas dc trip_col find i(vcol) when v(cmp)=v(half)
-  meas dc threshold find i(vith) when v(cmp)=v(half)
+  let fine_lead  = fine_start - 15n
+  set fine_from = $&fine_start
+  dc icol $&fine_lead $&fine_stop 5n
+  meas dc trip_col find i(vcol) when v(cmp)=v(half) from=$fine_from
+  meas dc threshold find i(vith) when v(cmp)=v(half) from=$fine_from
   let residual_na = (trip_col - threshold) * 1e9
   set residual_value = $&residual_na
   print residual_na
@@ -105,13 +109,15 @@ end
 alterparam code_static = 32
 alterparam round_static = 1
 reset
-dc icol 4u 18u 0.1u
-meas dc trip_raw_coarse when v(cmp)=v(half)
+dc icol 3.7u 18u 0.1u
+meas dc trip_raw_coarse when v(cmp)=v(half) from=4u
 let fine_start = 4u + 5n * floor((trip_raw_coarse - 150n - 4u) / 5n)
 let fine_stop  = fine_start + 300n
-dc icol $&fine_start $&fine_stop 5n
-meas dc trip_raw find i(vcol) when v(cmp)=v(half)
-meas dc threshold_raw find i(vith) when v(cmp)=v(half)
+let fine_lead  = fine_start - 15n
+set fine_from = $&fine_start
+dc icol $&fine_lead $&fine_stop 5n
+meas dc trip_raw find i(vcol) when v(cmp)=v(half) from=$fine_from
+meas dc threshold_raw find i(vith) when v(cmp)=v(half) from=$fine_from
 let untrimmed_na = (trip_raw - threshold_raw) * 1e9
 print untrimmed_na
 

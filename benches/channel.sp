@@ -127,14 +127,17 @@ if $done_ok = 1
   * Residual at the settled code
   * ---------------------------------------------------------------------------
 
-  * The trip is found on a 100 nA grid, then swept again on the 5 nA grid
-  * about it. The pattern source stands for microamps here too.
+  * The trip is found on a 100 nA grid, then swept again on the 5 nA grid about
+  * it. The pattern source stands for microamps here too. Each sweep starts
+  * three points early and reads nothing there, because where the first point
+  * comes from ngspice's transient fallback (ss_hot) it and the next one can be
+  * off the solution.
   alterparam usefsm = 0
   alterparam code_static = $fsm_code
   alterparam cal_static = 0
   alterparam round_static = 0
   reset
-  dc vpat 6 16 0.1
+  dc vpat 5.7 16 0.1
   meas dc swept5 find v(fsm_code5) at=6
   meas dc swept4 find v(fsm_code4) at=6
   meas dc swept3 find v(fsm_code3) at=6
@@ -145,12 +148,14 @@ if $done_ok = 1
   let code_swept = 32*(swept5 gt swept_level) + 16*(swept4 gt swept_level) + 8*(swept3 gt swept_level) + 4*(swept2 gt swept_level) + 2*(swept1 gt swept_level) + (swept0 gt swept_level)
   set swept_code = $&code_swept
   print code_swept
-  meas dc trip_coarse when v(cmp)=v(half)
+  meas dc trip_coarse when v(cmp)=v(half) from=6
   let fine_start = 6 + 0.005 * floor((trip_coarse - 0.15 - 6) / 0.005)
   let fine_stop  = fine_start + 0.3
-  dc vpat $&fine_start $&fine_stop 0.005
-  meas dc trip_col find i(vcol) when v(cmp)=v(half)
-  meas dc threshold find i(vith) when v(cmp)=v(half)
+  let fine_lead  = fine_start - 0.015
+  set fine_from = $&fine_start
+  dc vpat $&fine_lead $&fine_stop 0.005
+  meas dc trip_col find i(vcol) when v(cmp)=v(half) from=$fine_from
+  meas dc threshold find i(vith) when v(cmp)=v(half) from=$fine_from
   let residual_na = (trip_col - threshold) * 1e9
   set residual_value = $&residual_na
   print residual_na
