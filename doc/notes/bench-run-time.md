@@ -12,7 +12,7 @@ over seeds 1 and 2 run one after the other.
 | `calibrate`, two seeds | 9 min 48 s | 7 min 58 s | 20 seeds at 4 corners |
 | `channel` | 18 min 6 s | 16 min 50 s, without KLU | 4 corners |
 | `converge` | 9 min 35 s | 7 min 0 s | 4 corners |
-| `drift`, two seeds | 8 min 43 s | see the sign-off run | 10 seeds at tt |
+| `drift`, two seeds | 8 min 43 s | 6 min 9 s | 10 seeds at tt |
 | `dac_loop` | 27 s | 64 s, two input levels | 4 corners |
 | `saturation` | 10 s | 10 s | 4 corners |
 
@@ -36,7 +36,8 @@ The figures at tt before and after are equal within their resolution:
 `calibrate` residuals 119.87 and 11.867 nA before, 119.87 and 11.865 nA after,
 untrimmed offsets 186.48 and -435.547 nA before, 186.48 and -435.545 nA after;
 `converge` LSB 125.6563 and 125.6561 nA, codes 1 and 62, residuals 2.0 and
-1.6 nA in both; `channel` code 32, 33 cycles, 186.6661 uW and no wrong
+1.6 nA in both; `drift` 0.29309 and 0.15534 uA with shunt shares of
+-0.17888 and -0.17779 uA in both; `channel` code 32, 33 cycles, 186.6661 uW and no wrong
 decision in both; `dac_loop` at 0.38 V equal to the digit.
 
 Not done: the transient time step. A larger maximum step in `channel` would

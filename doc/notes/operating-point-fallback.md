@@ -34,4 +34,8 @@ analyses (the transient's operating point and the four DC sweeps) falls back
 for both seeds, and ngspice reports singular matrices at internal nodes of
 the extracted core's `rppd` resistors (`nr1#i1`) and at the noise nodes of
 PSP devices (`#NOI`) on the way. Its residuals there, 173.2 and 1.8 nA, come
-from the sweeps that follow the fallback.
+from the sweeps that follow the fallback. The converge and drift benches fall
+back the same way at ss_hot (11 and 4 to 5 analyses a run) and not at tt,
+and the channel bench does not fall back at tt or ss_cold. A fallback point
+is not a solution, which the sweeps now keep out of their range (see the
+note on the false trip at the start of a sweep).
