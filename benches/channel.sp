@@ -6,11 +6,11 @@ channel: power-up, calibration, decisions and residual of the whole channel
 .param usefsm = 1
 .include common/fsm_cosim.sp
 .include common/rig.sp
+.param vdd_start = 0  t_ramp = 200n
 
 * KLU solves the large sparse matrix of the extracted core faster than the
 * default solver, with the same results. It is kept out of .noise runs.
 .option klu
-.param vdd_start = 0  t_ramp = 200n
 
 * -----------------------------------------------------------------------------
 * Reset release
