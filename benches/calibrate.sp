@@ -23,10 +23,13 @@ rsh     in 0 200k
 csh     in 0 100f
 
 * Input noise during calibration, since the transient's devices are silent. A
-* Gaussian current of 0.36 uA every 1 ns is white at 16 pA/rtHz up to about
-* 300 MHz, 1.2 times the density that the noise bench finds at 1 MHz at the
-* worst corner (13.5 pA/rtHz at ff_hot). The seed is the run's own.
-.param noise_sigma = 0.36u  noise_step = 1n
+* Gaussian current of 0.18 uA held for 4 ns is white at 16 pA/rtHz up to
+* about 100 MHz, 1.2 times the density that the noise bench finds at 1 MHz at
+* the worst corner (13.5 pA/rtHz at ff_hot). A calibration decision sees about
+* 6 MHz of bandwidth with the calibration capacitor on b. Steps of 1 ns put
+* a time point into every nanosecond of the run. The seed is the
+* run's own.
+.param noise_sigma = 0.18u  noise_step = 4n
 inoise  in 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
 .control
@@ -37,7 +40,12 @@ save v(half) v(cmp) v(ith) v(ical) v(fsm_done) v(fsm_code5) v(fsm_code4)
 * Calibration
 * -----------------------------------------------------------------------------
 
-tran 0.2n 1900n
+* The search transient runs at ngspice's default tolerance, with a 2 ns
+* longest step. The trip sweeps return to reltol=1e-4, because they resolve
+* nanoamperes.
+option reltol=1e-3
+tran 2n 1900n
+option reltol=1e-4
 
 * The code counts only when done rose before it was read.
 let t_done = 0

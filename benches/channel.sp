@@ -16,10 +16,12 @@ channel: power-up, calibration, decisions and residual of the whole channel
 * Reset release
 * -----------------------------------------------------------------------------
 
-* Reset is released once the bias has settled after the supply ramp (6 us).
+* Reset is released 3 us after the supply starts to ramp, which the datasheet
+* states. The bias and the trim DAC settle within 1.93 us (startup bench,
+* ss_hot), so the release keeps more than 50 % margin.
 * Every later time of the bench is taken from t_release, and the clock keeps
 * its first edge 40 ns after the release.
-.param t_release = 6200n
+.param t_release = 3000n
 .csparam t_release = {t_release}
 .param clk_delay = {t_release + 40n - 50n * floor((t_release + 40n) / 50n)}
 vrst    rst_src 0 pwl(0 0 {t_release} 0 {t_release + 0.2n} {vdd})
@@ -60,7 +62,13 @@ let t_read    = t_release + 1750n
 let t_pattern = t_release + 1800n
 let t_stop    = t_release + 5400n
 let t_clock   = t_release + 0.2n
-tran 0.2n $&t_stop
+
+* The power-up and search transient runs at ngspice's default tolerance, with
+* a 2 ns longest step. The trip sweep below returns to reltol=1e-4, because it
+* resolves nanoamperes.
+option reltol=1e-3
+tran 2n $&t_stop
+option reltol=1e-4
 
 * calibration, counted only when done rose before the code read
 let t_first = 0
@@ -73,6 +81,8 @@ let done_ok = (t_done gt t_release) & (t_done lt t_read) & (done_read gt level)
 set done_ok = $&done_ok
 
 * bench port levels
+meas tran vdd_level find v(vdd) at=$&t_read
+set vdd_value = $&vdd_level
 meas tran v_ith  find v(ith)  at=$&t_read
 meas tran v_ical find v(ical) at=$&t_read
 
@@ -111,8 +121,8 @@ if $done_ok = 1
   let wrong = $release_wrong
   let slot = 0
   while slot lt 18
-    let first = floor((t_release + 1845n + slot * 200n) / 0.2n)
-    let last  = floor((t_release + 1995n + slot * 200n) / 0.2n)
+    let first = floor((t_release + 1845n + slot * 200n) / 2n)
+    let last  = floor((t_release + 1995n + slot * 200n) / 2n)
     let high_first = v(dout)[first] gt v(half)[first]
     let high_last  = v(dout)[last] gt v(half)[last]
     if (high_first ne expect[slot]) | (high_last ne expect[slot])
@@ -136,6 +146,7 @@ if $done_ok = 1
   alterparam code_static = $fsm_code
   alterparam cal_static = 0
   alterparam round_static = 0
+  alterparam vdd_start = $vdd_value
   reset
   dc vpat 5.7 16 0.1
   meas dc swept5 find v(fsm_code5) at=6

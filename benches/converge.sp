@@ -97,7 +97,12 @@ alterparam usefsm = 1
 alterparam inj_low = $inj_low_value
 alterparam inj_high = $inj_high_value
 reset
-tran 0.2n 3900n
+* The search transient runs at ngspice's default tolerance, with a 2 ns
+* longest step. The trip sweeps return to reltol=1e-4, because they resolve
+* nanoamperes.
+option reltol=1e-3
+tran 2n 3900n
+option reltol=1e-4
 
 * Each code counts only when done rose after its own release and before
 * the code was read.

@@ -28,7 +28,12 @@ save v(half) v(cmp) v(in) v(fsm_done) v(fsm_code5) v(fsm_code4) v(fsm_code3)
 * Calibration at the corner's own temperature
 * -----------------------------------------------------------------------------
 
-tran 0.2n 1900n
+* The search transient runs at ngspice's default tolerance, with a 2 ns
+* longest step. The trip sweeps return to reltol=1e-4, because they resolve
+* nanoamperes.
+option reltol=1e-3
+tran 2n 1900n
+option reltol=1e-4
 
 * The code counts only when done rose before it was read.
 let t_done = 0

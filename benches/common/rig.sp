@@ -8,9 +8,11 @@
 
 * supplies
 * The channel has its own source, so its power excludes the bench. Both ramp
-* from vdd_start, which a power-up bench sets to 0.
-vdd     vdd     0  dc {vdd}  pwl(0 {vdd_start} {t_ramp} {vdd})
-vddb    vddb    0  dc {vdd}  pwl(0 {vdd_start} {t_ramp} {vdd})
+* from vdd_start, which a power-up bench sets to 0. The DC value is vdd_start
+* too, because ngspice takes the operating point from it, and a power-up
+* bench must start from an unpowered channel.
+vdd     vdd     0  dc {vdd_start}  pwl(0 {vdd_start} {t_ramp} {vdd})
+vddb    vddb    0  dc {vdd_start}  pwl(0 {vdd_start} {t_ramp} {vdd})
 vhalf   half    0  {vdd/2}
 .param  vdd_start = {vdd}  t_ramp = 100n
 
