@@ -45,3 +45,23 @@ speed the 6.2 us wait for the bias, but it would change the decisions'
 waveforms, and the noise injected into `calibrate` must keep its 1 ns steps.
 The largest saving left is the `channel` bench's wait for the bias, which
 the reset release parameter shortens once the bias settles faster.
+
+## Time step and tolerance of the search transients
+
+The search transients of `calibrate`, `converge`, `drift` and `channel` then
+ran with a 0.2 ns longest step at reltol=1e-4, and the injected noise changed
+every 1 ns. A calibrate transient alone took 5.0 min at tt on the nominal
+sample, 2.6 min with a 2 ns longest step and the noise held for 4 ns at the
+same density (0.18 uA, white to about 100 MHz, far above the 6 MHz that a
+calibration decision sees), and 1.2 min with ngspice's default reltol=1e-3 on
+top (scratch decks of the calibrate transient, extracted core, seeds 1 to 4
+at tt). The settled codes were equal at both tolerances on all four seeds
+(33, 28, 32 and 19). The search transients now run at a 2 ns longest step
+and reltol=1e-3, and every trip sweep returns to reltol=1e-4 before it
+starts, so the residual and untrimmed figures keep their resolution. The
+noise is the same density as before but another draw, so single samples can
+settle on other codes than they did.
+
+With the reset released at 3 us, the `channel` run at ss_hot took 3 min 18 s
+and `calibrate` 1.5 min a seed at tt (`signoff sim`, one thread each,
+extracted core), against 17 min and 4 min before.
