@@ -68,4 +68,16 @@ XP3 stage3 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.2
 XN4 cmp stage3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 5 fF and the flip-flop D pin
 XP4 cmp stage3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for matched cmp edges
 
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+
+XCb      b       vss  cparasitic c=5f  $ runs from the core's edge
+XCvref   vref    vss  cparasitic c=2f
+XCstage1 stage1  vss  cparasitic c=2f
+XCstage2 stage2  vss  cparasitic c=2f
+XCstage3 stage3  vss  cparasitic c=2f
+XCbcal   bcal    vss  cparasitic c=2f
+XCcalb   calb    vss  cparasitic c=2f
+
 .ends tekcmp_gain
