@@ -13,29 +13,41 @@
 * inverter could not trip above about 0.58 V at ss_cold.
 * The loads never turn off, so each ratioed stage draws its load current
 * whenever its input is high, and all of them while b sits at the trip.
+* Every ratioed device is one unit (0.4u/1u NMOS, 0.3u/0.7u PMOS) repeated,
+* so each stage and each replica trips at the same level.
 
-XN1  stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.4 um2 keeps its trip within about 6 mV of the replica
-XP1  stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 9 uA at tt, puts the trip near 0.7 V
+XN1  stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ two units halve the stage's output time constant
+XN1B stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XP1  stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 9 uA a unit at tt, puts the trip near 0.7 V
+XP1B stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * -----------------------------------------------------------------------------
 * Input load
 * -----------------------------------------------------------------------------
 
-* b is tied through about 20 kohm to a replica of stage 1 biased at its own
+* b is tied through about 9 kohm to a replica of stage 1 biased at its own
 * trip. A 1 uA step then moves b by only a few tens of mV, so neither cascode
 * of the comparator stage leaves saturation and the step is resolved at the
 * RC of b rather than by slewing out of triode. The replica's mismatch to
 * stage 1 appears as offset divided by the resistance, which calibration
 * removes.
-XN1R vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ equal to XN1
-XP1R vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
-XRL  b      vref vss rhigh w=0.5u l=7u  $ 15 squares, about 20 kohm at tt; with the drawn core's 55 fF on b, 50 kohm gave 12.6 ns at ss_cold
+* The replica is four units, so its diode adds about 6 kohm rather than
+* 24 kohm at ss_hot, where b then sees 16 kohm in place of 47 kohm.
+XN1RA vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XN1RB vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XN1RC vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XN1RD vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XP1RA vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1RB vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1RC vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1RD vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRL  b      vref vss rhigh w=0.5u l=3u  $ 6 squares, about 10 kohm at ss_hot; 7 um gave 9.8 ns there with the wire loads
 
 * -----------------------------------------------------------------------------
 * Calibration bandwidth
 * -----------------------------------------------------------------------------
 
-* While cal is high, 0.5 pF hangs on b through a transmission gate, which
+* While cal is high, 1.4 pF hangs on b through a transmission gate, which
 * slows b about tenfold. A calibration decision then sees about a third of the
 * input noise, and still settles in the 145 ns that each bit allows. At the
 * full bandwidth, noise flipped the bit-1 decision of 3 in 20 samples at
@@ -44,26 +56,34 @@ XNCI calb   cal  vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.2
 XPCI calb   cal  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XNCS b      cal  bcal vss sg13_lv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ 0.5 um long, so its leakage off does not hang the capacitor on b at ff_hot
 XPCS b      calb bcal vdd sg13_lv_pmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ passes b near 0.7 V where the NMOS half is weak at ss_cold
-XCCAL bcal  vss  cap_cmim w=18u l=18u
-* While cal is low the capacitor is held at vss, so it never floats. Holding
-* it at vref instead loaded the far end of the load resistor and cost 1.8 ns
-* at ff_hot. When calibration starts, b recovers from the charge sharing
-* through the load resistor within about 50 ns, before the first decision.
-XNCH bcal   calb vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCCAL bcal  vss  cap_cmim w=30u l=30u $ scaled with the resistance on b, so the calibration RC stays about 25 ns at ss_hot
+
+* precharge
+* While cal is low the capacitor is held at vpre, a one-unit diode at the
+* replica level, so it never floats and b sees little charge sharing when
+* calibration starts. Held at vss, it took b down to 0.49 V at ss_hot, and
+* the MSB decision was taken while b still recovered. Holding it at vref
+* instead loaded the far end of the load resistor and cost 1.8 ns at ff_hot.
+XNCH bcal   calb vpre vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPCH bcal   cal  vpre vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XN1P vpre   vpre vss  vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XP1P vpre   vss  vdd  vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * -----------------------------------------------------------------------------
 * Stage 2
 * -----------------------------------------------------------------------------
 
-XN2 stage2 stage1 vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ equal to XN1, so the chain trips where stage 1 sits at its replica level
-XP2 stage2 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
+XN2A stage2 stage1 vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ two units, as stage 1
+XN2B stage2 stage1 vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XP2A stage2 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP2B stage2 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * -----------------------------------------------------------------------------
 * Stages 3 and 4, output
 * -----------------------------------------------------------------------------
 
-XN3 stage3 stage2 vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a third copy of stage 1, so the CMOS trip of stage 4 is divided by three stage gains
-XP3 stage3 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to XP1
+XN3 stage3 stage2 vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a third ratioed stage, so the CMOS trip of stage 4 is divided by three stage gains
+XP3 stage3 vss    vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 XN4 cmp stage3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 5 fF and the flip-flop D pin
 XP4 cmp stage3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for matched cmp edges
@@ -79,5 +99,6 @@ XCstage2 stage2  vss  cparasitic c=2f
 XCstage3 stage3  vss  cparasitic c=2f
 XCbcal   bcal    vss  cparasitic c=2f
 XCcalb   calb    vss  cparasitic c=2f
+XCvpre   vpre    vss  cparasitic c=2f
 
 .ends tekcmp_gain
