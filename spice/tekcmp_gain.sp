@@ -25,7 +25,7 @@ XP1B stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28
 * Input load
 * -----------------------------------------------------------------------------
 
-* b is tied through about 9 kohm to a replica of stage 1 biased at its own
+* b is tied through about 10 kohm to a replica of stage 1 biased at its own
 * trip. A 1 uA step then moves b by only a few tens of mV, so neither cascode
 * of the comparator stage leaves saturation and the step is resolved at the
 * RC of b rather than by slewing out of triode. The replica's mismatch to
@@ -41,7 +41,7 @@ XP1RA vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.2
 XP1RB vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP1RC vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP1RD vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRL  b      vref vss rhigh w=0.5u l=3u  $ 6 squares, about 10 kohm at ss_hot; 7 um gave 9.8 ns there with the wire loads
+XRL  b      vref vss rhigh w=0.5u l=3u  $ 6 squares, about 10 kohm at tt; 7 um gave 9.8 ns at ss_hot with the four-unit replica
 
 * -----------------------------------------------------------------------------
 * Calibration bandwidth
