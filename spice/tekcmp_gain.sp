@@ -26,7 +26,7 @@ XP1B stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28
 * -----------------------------------------------------------------------------
 
 * b is tied through about 10 kohm to a replica of stage 1 biased at its own
-* trip. A 1 uA step then moves b by only a few tens of mV, so neither cascode
+* trip. A 1 uA step then moves b by only about 10 mV, so neither cascode
 * of the comparator stage leaves saturation and the step is resolved at the
 * RC of b rather than by slewing out of triode. The replica's mismatch to
 * stage 1 appears as offset divided by the resistance, which calibration
@@ -54,8 +54,8 @@ XRL  b      vref vss rhigh w=0.5u l=3u  $ 6 squares, about 10 kohm at tt; 7 um g
 * ss_cold and left 230 to 270 nA.
 XNCI calb   cal  vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ cal complement
 XPCI calb   cal  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XNCS b      cal  bcal vss sg13_lv_nmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ 0.5 um long, so its leakage off does not hang the capacitor on b at ff_hot
-XPCS b      calb bcal vdd sg13_lv_pmos w=1u   l=0.5u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u $ passes b near 0.7 V where the NMOS half is weak at ss_cold
+XNCS b      cal  bcal vss sg13_lv_nmos w=4u   l=0.5u  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ wide, so its resistance stays well below that of b and the capacitor still filters the noise
+XPCS b      calb bcal vdd sg13_lv_pmos w=4u   l=0.5u  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ passes b near 0.7 V where the NMOS half is weak at ss_cold
 XCCAL bcal  vss  cap_cmim w=30u l=30u $ scaled with the resistance on b, so the calibration RC stays about 25 ns at ss_hot
 
 * precharge

@@ -15,3 +15,24 @@ it sits at the replica level, where `b` rests at the trip. When `cal` rises,
 calibration RC of about 25 ns at ss_hot. The load resistor's far end
 (`vref`) carries nothing extra, because holding the capacitor at `vref` had
 cost 1.8 ns of delay at ff_hot. The diode draws about 9 uA at tt.
+
+## Switch width
+
+With the precharge in place and the 1.4 pF capacitor behind the landed
+1u/0.5u transmission gate, seeds 1 to 14 of the `calibrate` bench at ss_hot
+settled on codes from 24 to 44 with no pile-up at 31, but seeds 12, 9, 3
+and 5 left 176.5, 167.2, 134.2 and 128.5 nA (extracted core, run
+`build/speed/f_calibrate_ss_hot`, stopped after 14 samples). Each of them is
+one wrong decision at an overdrive of 65 to 124 nA, in both directions. The
+resistance on `b` had fallen from 47 to 16 kohm while the switch kept its
+width. By estimate the gate has about 10 kohm at ss_hot, where its NMOS half
+has little overdrive near 0.66 V, so above the corner of the switch and the
+capacitor (about 10 MHz) the injected noise reached `b` with little
+filtering. This cause is an estimate, not a measurement. The untrimmed offset over the same
+14 samples had a mean of 355 nA and a sigma of 913 nA (mean plus three sigma
+3093 nA against 3544 nA).
+
+Both halves of the switch were widened to 4 um, keeping the 0.5 um length.
+With the capacitor precharged at `vpre`, the off switch sees almost no
+voltage across it, so the leakage that set the length at ff_hot is no
+longer a concern.
