@@ -36,3 +36,25 @@ Both halves of the switch were widened to 4 um, keeping the 0.5 um length.
 With the capacitor precharged at `vpre`, the off switch sees almost no
 voltage across it, so the leakage that set the length at ff_hot is no
 longer a concern.
+
+Seeds 1 to 12 at ss_hot then gave the codes and residuals below (extracted
+core, run `build/speed/sw4_calibrate_ss_hot`).
+
+| Seed | Code | Residual | Seed | Code | Residual |
+|---|---|---|---|---|---|
+| 1 | 44 | -8.7 nA | 7 | 42 | 59.0 nA |
+| 2 | 25 | 47.8 nA | 8 | 37 | 29.7 nA |
+| 3 | 37 | 7.1 nA | 9 | 24 | -167.3 nA |
+| 4 | 26 | -25.8 nA | 10 | 25 | 40.7 nA |
+| 5 | 32 | -128.5 nA | 11 | 31 | 50.8 nA |
+| 6 | 38 | -12.7 nA | 12 | 42 | 73.6 nA |
+
+Seeds 3 and 12 now settle on the right code. Seeds 5 and 9 keep their wrong
+decision and residual, to 0.1 nA, so those two are not set by the switch.
+Seed 5 is the MSB decision at an overdrive of about 65 nA and seed 9 the
+bit-3 decision at about 95 nA, and both keep a bit that the offset would
+clear. The worst residual,
+167.3 nA, is within the 200 nA limit with less margin than intended, and
+seeds 13 to 20 were not run on this version. The mean plus and minus three
+sigma of the untrimmed offset over these 12 samples was -2565 to 3098 nA
+against 3544 nA.
