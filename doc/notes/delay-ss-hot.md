@@ -42,3 +42,9 @@ Note that the smaller resistance turns the first stage's trip mismatch to
 its replica into about 2.9 times more offset current at ss_hot than before.
 The four-unit replica and the two-unit stage 1 carry a quarter and a half of
 the mismatch variance of one unit, which recovers part of it.
+
+The calibration switch was later widened from 1 to 4 um (see the note on the
+first calibration decision). Its larger drains on `b` raised the delay to
+8.14 ns at ss_hot (7.99 ns rising) and 6.82 ns at ss_cold (6.75 ns rising),
+runs `build/speed/sw4_delay_ss_hot` and `sw4_delay_ss_cold`. tt and ff_hot
+were not run again after that change.

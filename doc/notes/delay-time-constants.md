@@ -45,11 +45,11 @@ about an eighth to that. Note that the AC path τ at ss_cold (5.9 ns) is
 smaller than the model bench's fitted τ (7.4 ns), because the fit takes the
 whole large-signal step with one pole and puts the other nodes into it.
 
-## 2 Final gain stage
+## 2 Resized gain stage
 
-The final gain stage (four-unit replica, 3 um load resistor, two-unit
-stages 1 and 2) gave the time constants below on the same deck (runs
-`build/speed/final_poles_CORNER`).
+The resized gain stage (four-unit replica, 3 um load resistor, two-unit
+stages 1 and 2, calibration switch still 1 um wide) gave the time constants
+below on the same deck (runs `build/speed/final_poles_CORNER`).
 
 | Corner | `in` τ | `b` R | `b` C local | `b` C band | `b` τ | replica diode | τ path |
 |---|---|---|---|---|---|---|---|
