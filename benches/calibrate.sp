@@ -23,13 +23,13 @@ rsh     in 0 200k
 csh     in 0 100f
 
 * Input noise during calibration, since the transient's devices are silent. A
-* Gaussian current of 0.18 uA held for 4 ns is white at 16 pA/rtHz up to
+* Gaussian current of 0.2 uA held for 4 ns is white at 18 pA/rtHz up to
 * about 100 MHz, 1.2 times the density that the noise bench finds at 1 MHz at
-* the worst corner (13.5 pA/rtHz at ff_hot). A calibration decision sees about
+* the worst corner (14.5 pA/rtHz at ff_hot). A calibration decision sees about
 * 6 MHz of bandwidth with the calibration capacitor on b. Steps of 1 ns put
 * a time point into every nanosecond of the run. The seed is the
 * run's own.
-.param noise_sigma = 0.18u  noise_step = 4n
+.param noise_sigma = 0.2u   noise_step = 4n
 inoise  in 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
 
 .control

@@ -87,11 +87,11 @@ end
 print sat_margin_v cascode_margin_v
 
 * device capacitance on b at the trip: drain, junction and gate-drain overlap
-* of both cascodes and the gate of the first gain stage; the drawn core's
+* of both cascodes and the gates of the first gain stage's two units; the drawn core's
 * wiring on b comes on top of this
 let cb_m2c = @n.xcore.xcgc.xm2c.nsg13_lv_nmos[cdd] + @n.xcore.xcgc.xm2c.nsg13_lv_nmos[cjd] + @n.xcore.xcgc.xm2c.nsg13_lv_nmos[cgdol]
 let cb_m3c = @n.xcore.xcgc.xm3c.nsg13_lv_pmos[cdd] + @n.xcore.xcgc.xm3c.nsg13_lv_pmos[cjd] + @n.xcore.xcgc.xm3c.nsg13_lv_pmos[cgdol]
-let cb_gate = @n.xgain.xn1.nsg13_lv_nmos[cgg]
+let cb_gate = @n.xgain.xn1.nsg13_lv_nmos[cgg] + @n.xgain.xn1b.nsg13_lv_nmos[cgg]
 let cb_devices_ff = (cb_m2c + cb_m3c + cb_gate) * 1e15
 print cb_devices_ff
 .endc

@@ -65,3 +65,6 @@ settle on other codes than they did.
 With the reset released at 3 us, the `channel` run at ss_hot took 3 min 18 s
 and `calibrate` 1.5 min a seed at tt (`signoff sim`, one thread each,
 extracted core), against 17 min and 4 min before.
+The faster gain stage raised the noise bench's density at ff_hot from 13.5
+to 14.5 pA/rtHz, so the injected current is now 0.2 uA held for 4 ns, which
+keeps it 1.2 times that density.
