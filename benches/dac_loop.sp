@@ -19,10 +19,13 @@ rdd     vddsrc vdd    100
 * -----------------------------------------------------------------------------
 * The 3 kohm source stands for the comparator's input resistance. Its 10 mV
 * step at 5 us moves the drain of XMNFC and so disturbs the fixed-sink loop.
-* The bench runs at both ends of the channel's level of in at the trip over
-* the corners (0.23 V at ff_hot, 0.36 V at ss_cold).
-.param  vin_level = 0.38
-vin     vsrc   0      dc {vin_level} pwl(0 {vin_level} 5u {vin_level} 5.001u {vin_level + 0.01})
+* The level is that of a copy of M1 at the 20 uA it carries at the trip, so
+* each corner runs at its own level of in (about 0.23 V at ff_hot to 0.36 V
+* at ss_cold).
+iref1   0      vm1    20u
+XM1C    vm1    vm1    0      0    sg13_lv_nmos w=24u l=2u ng=8 as=5.46p ad=4.56p ps=15.64u pd=3.04u mm_ok=0
+ein     vlevel 0      vm1    0    1
+vin     vsrc   vlevel dc 0 pwl(0 0 5u 0 5.001u 0.01)
 rsrc    vsrc   in     3k
 
 * -----------------------------------------------------------------------------
@@ -49,150 +52,112 @@ vcode5  code5  0      dc {vdd} pwl(0 0 200n {vdd})
 xdac    in ibn round code0 code1 code2 code3 code4 code5 vdd 0 tekcmp_trimdac
 
 .control
-save i(vin) v(vdd) v(xdac.vreg) v(xdac.vregp)
+save i(vin) v(vdd) v(vm1) v(xdac.vreg) v(xdac.vregp)
 
-foreach level 0.22 0.38
-  if $level lt 0.3
-    set tag = low
-  else
-    set tag = high
-  end
-  alterparam vin_level = $level
-  reset
-
-  * Results live in the constant plot, so they survive the later analyses.
-  let vsupply_level = 0
-  let icode0 = 0
-  let icode63 = 0
-  let lsb_na = 0
-  let sink_error_lsb = 0
-  let sink_error_abs_lsb = 0
-  let settle_us = 0
-  let overshoot_pct = 0
-  let feed_overshoot_pct = 0
-  let valid = 1
-
-  * -----------------------------------------------------------------------------
-  * Step and fixed sink from operating points
-  * -----------------------------------------------------------------------------
-  * At code 0 only the fixed sink drives in, so its current needs no probe
-  * inside the DAC.
-  op
-  let vsupply_level = v(vdd)
-  alter vcode5 dc = 0
-  op
-  let icode0 = i(vin)
-  alter vcode0 dc = vsupply_level
-  alter vcode1 dc = vsupply_level
-  alter vcode2 dc = vsupply_level
-  alter vcode3 dc = vsupply_level
-  alter vcode4 dc = vsupply_level
-  alter vcode5 dc = vsupply_level
-  op
-  let icode63 = i(vin)
-  let lsb_na = 1e9 * (icode63 - icode0) / 63
-  if lsb_na gt 50
-    let sink_error_lsb = -1e9 * icode0 / lsb_na - 23
-    let sink_error_abs_lsb = abs(sink_error_lsb)
-  else
-    let valid = 0
-  end
-  alter vcode0 dc = 0
-  alter vcode1 dc = 0
-  alter vcode2 dc = 0
-  alter vcode3 dc = 0
-  alter vcode4 dc = 0
-
-  * -----------------------------------------------------------------------------
-  * Power-up and the two steps
-  * -----------------------------------------------------------------------------
-  tran 1n 7.5u
-
-  * A failed meas keeps the value set here, which marks the run invalid.
-  let ifinal = -1
-  let tsettle = -1
-  let reg_peak = -1
-  let reg_low = -1
-  let reg_final = -1
-  let feed_peak = -1
-  let feed_low = -1
-  let feed_final = -1
-
-  * start-up, code 32, against the level just before the input step
-  meas tran ifinal avg i(vin) from=4.5u to=5u
-  let error_lsb = abs(i(vin) - ifinal) / (1e-9 * lsb_na)
-  meas tran tsettle when error_lsb=0.5 fall=last to=5u
-
-  * fixed-sink loop, vreg after the input step
-  meas tran reg_peak  max v(xdac.vreg) from=5.002u to=5.5u
-  meas tran reg_low   min v(xdac.vreg) from=5.002u to=5.5u
-  meas tran reg_final avg v(xdac.vreg) from=5.4u to=5.5u
-
-  * PMOS feed loop, vregp after the supply step
-  meas tran feed_peak  max v(xdac.vregp) from=7.002u to=7.5u
-  meas tran feed_low   min v(xdac.vregp) from=7.002u to=7.5u
-  meas tran feed_final avg v(xdac.vregp) from=7.4u to=7.5u
-
-  if (ifinal lt -0.5) | (tsettle lt -0.5) | (reg_peak lt -0.5) | (reg_low lt -0.5) | (reg_final lt -0.5)
-    let valid = 0
-  end
-  if (feed_peak lt -0.5) | (feed_low lt -0.5) | (feed_final lt -0.5)
-    let valid = 0
-  end
-
-  * The step first kicks the regulated gate through the cascode's overlap
-  * capacitance. The overshoot is the swing past the final level on the way
-  * back, in percent of the return from the kick to the final level. The final
-  * level is taken 400 ns after the step, once the loop has settled and before
-  * the slow drift of the bias nodes.
-  let settle_us = 1e6 * (tsettle - 200n)
-  if (reg_peak - reg_final) gt (reg_final - reg_low)
-    let overshoot_pct = 100 * (reg_final - reg_low) / (reg_peak - reg_final)
-  else
-    let overshoot_pct = 100 * (reg_peak - reg_final) / (reg_final - reg_low)
-  end
-  if (feed_peak - feed_final) gt (feed_final - feed_low)
-    let feed_overshoot_pct = 100 * (feed_final - feed_low) / (feed_peak - feed_final)
-  else
-    let feed_overshoot_pct = 100 * (feed_peak - feed_final) / (feed_final - feed_low)
-  end
-
-  set valid_$tag = $&valid
-  set overshoot_$tag = $&overshoot_pct
-  set feed_overshoot_$tag = $&feed_overshoot_pct
-  set sink_error_$tag = $&sink_error_lsb
-  set lsb_$tag = $&lsb_na
-  set settle_$tag = $&settle_us
-end
+* Results live in the constant plot, so they survive the later analyses.
+let vsupply_level = 0
+let icode0 = 0
+let icode63 = 0
+let lsb_na = 0
+let sink_error_lsb = 0
+let sink_error_abs_lsb = 0
+let settle_us = 0
+let overshoot_pct = 0
+let feed_overshoot_pct = 0
+let valid = 1
 
 * -----------------------------------------------------------------------------
-* Figures, worst of both levels of in
+* Step and fixed sink from operating points
 * -----------------------------------------------------------------------------
-let overshoot_pct = max($overshoot_low, $overshoot_high)
-let feed_overshoot_pct = max($feed_overshoot_low, $feed_overshoot_high)
-let sink_error_lsb = $sink_error_low
-let lsb_na = $lsb_low
-if abs($sink_error_high) gt abs($sink_error_low)
-  let sink_error_lsb = $sink_error_high
-  let lsb_na = $lsb_high
+* At code 0 only the fixed sink drives in, so its current needs no probe
+* inside the DAC.
+op
+let vsupply_level = v(vdd)
+alter vcode5 dc = 0
+op
+let icode0 = i(vin)
+alter vcode0 dc = vsupply_level
+alter vcode1 dc = vsupply_level
+alter vcode2 dc = vsupply_level
+alter vcode3 dc = vsupply_level
+alter vcode4 dc = vsupply_level
+alter vcode5 dc = vsupply_level
+op
+let icode63 = i(vin)
+let lsb_na = 1e9 * (icode63 - icode0) / 63
+if lsb_na gt 50
+  let sink_error_lsb = -1e9 * icode0 / lsb_na - 23
+  let sink_error_abs_lsb = abs(sink_error_lsb)
+else
+  let valid = 0
 end
-let sink_error_abs_lsb = abs(sink_error_lsb)
-let settle_us = max($settle_low, $settle_high)
-if ($valid_low = 1) & ($valid_high = 1)
-  echo "overshoot_pct_low = $overshoot_low"
-  echo "overshoot_pct_high = $overshoot_high"
-  echo "feed_overshoot_pct_low = $feed_overshoot_low"
-  echo "feed_overshoot_pct_high = $feed_overshoot_high"
-  echo "sink_error_lsb_low = $sink_error_low"
-  echo "sink_error_lsb_high = $sink_error_high"
-  echo "settle_us_low = $settle_low"
-  echo "settle_us_high = $settle_high"
-  echo "overshoot_pct = $&overshoot_pct"
-  echo "feed_overshoot_pct = $&feed_overshoot_pct"
-  echo "sink_error_lsb = $&sink_error_lsb"
-  echo "sink_error_abs_lsb = $&sink_error_abs_lsb"
-  echo "lsb_na = $&lsb_na"
-  echo "settle_us = $&settle_us"
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = 0
+alter vcode4 dc = 0
+
+* -----------------------------------------------------------------------------
+* Power-up and the two steps
+* -----------------------------------------------------------------------------
+tran 1n 7.5u
+
+* A failed meas keeps the value set here, which marks the run invalid.
+let ifinal = -1
+let tsettle = -1
+let reg_peak = -1
+let reg_low = -1
+let reg_final = -1
+let feed_peak = -1
+let feed_low = -1
+let feed_final = -1
+
+* start-up, code 32, against the level just before the input step
+meas tran ifinal avg i(vin) from=4.5u to=5u
+let error_lsb = abs(i(vin) - ifinal) / (1e-9 * lsb_na)
+meas tran tsettle when error_lsb=0.5 fall=last to=5u
+
+* fixed-sink loop, vreg after the input step
+meas tran reg_peak  max v(xdac.vreg) from=5.002u to=5.5u
+meas tran reg_low   min v(xdac.vreg) from=5.002u to=5.5u
+meas tran reg_final avg v(xdac.vreg) from=5.4u to=5.5u
+
+* PMOS feed loop, vregp after the supply step
+meas tran feed_peak  max v(xdac.vregp) from=7.002u to=7.5u
+meas tran feed_low   min v(xdac.vregp) from=7.002u to=7.5u
+meas tran feed_final avg v(xdac.vregp) from=7.4u to=7.5u
+
+if (ifinal lt -0.5) | (tsettle lt -0.5) | (reg_peak lt -0.5) | (reg_low lt -0.5) | (reg_final lt -0.5)
+  let valid = 0
+end
+if (feed_peak lt -0.5) | (feed_low lt -0.5) | (feed_final lt -0.5)
+  let valid = 0
+end
+
+* The step first kicks the regulated gate through the cascode's overlap
+* capacitance. The overshoot is the swing past the final level on the way
+* back, in percent of the return from the kick to the final level. The final
+* level is taken 400 ns after the step, once the loop has settled and before
+* the slow drift of the bias nodes.
+let settle_us = 1e6 * (tsettle - 200n)
+if (reg_peak - reg_final) gt (reg_final - reg_low)
+  let overshoot_pct = 100 * (reg_final - reg_low) / (reg_peak - reg_final)
+else
+  let overshoot_pct = 100 * (reg_peak - reg_final) / (reg_final - reg_low)
+end
+if (feed_peak - feed_final) gt (feed_final - feed_low)
+  let feed_overshoot_pct = 100 * (feed_final - feed_low) / (feed_peak - feed_final)
+else
+  let feed_overshoot_pct = 100 * (feed_peak - feed_final) / (feed_final - feed_low)
+end
+
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+if valid = 1
+  let vin_level = v(vm1)[length(v(vm1)) - 1]
+  print vin_level overshoot_pct feed_overshoot_pct sink_error_lsb sink_error_abs_lsb lsb_na settle_us
 else
   echo "dac_loop: a measurement failed, no figures printed"
 end

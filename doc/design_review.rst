@@ -6,8 +6,9 @@ tekcmp design review findings
 =======
 
 The channel plan was reviewed twice before and during the first
-transistor-level build, by hand calculation only, and the first landing was
-reviewed again from its own runs. Each finding below names
+transistor-level build, by hand calculation only, and the first and third
+landings were reviewed again from their own runs. The plan for the modes
+beyond the specification was reviewed by hand calculation. Each finding below names
 the failing case, its severity, the fix taken in the design and the bench or
 run that covers it. A covering bench in a later part is named as such, and
 its item stands in the pending list until it exists.
@@ -257,3 +258,170 @@ on the extracted core unless the row says otherwise.
      - ``channel`` decides a column 1 uA above the threshold at the first
        clock edge after release.
 
+
+5 Review of the third landing
+=============================
+
+The third landing (core drawn and extracted, every locked row met at
+``tt``, ``ss_cold`` and ``ff_hot``) was run at the corners that CI did not
+cover and read device by device. Its findings are listed in the table below
+with the fix taken. The figures come from the sign-off run named in the
+README, on the extracted core, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - At ``ss_hot`` the replica amplifier slews ``vcg`` at about
+       0.06 V/us, so calibration starts on an unsettled bias, settles on
+       code 0 and 9 of 19 decisions are wrong.
+     - serious
+     - With ``vcg`` low, ``br`` and through it ``vtrip`` rise, the input
+       pair's XMOA goes into deep triode and XMOB turns XMOH on against
+       XMOE, so only about 0.35 uA charges the 5 pF. A start-up boost
+       compares a copy of M1R with a copy of the reference finger and
+       charges ``vcg`` through its own PMOS while the replica carries less
+       than about 80 % of its current. A pull-down speeds the trim DAC's
+       ``vbp``. Every power-up bench starts from an unpowered channel, and
+       ``rst_n`` is released 3 us after the supply starts to ramp.
+     - project row ``startup_time`` (``startup`` bench, at most 4 us at
+       every corner); ``channel`` at every corner.
+   * - R4.2
+     - The delay misses 10 ns at ``ss_hot`` (10.61 ns), and the gain stage
+       carries no wire loads (9.90 ns at ``ss_cold`` with them).
+     - serious
+     - The gain stage carries 5 fF on ``b`` and 2 fF on ``vref`` and on
+       each stage node. The time constants of ``in``, ``d2``, ``b`` and
+       ``vref`` were measured at the trip at every corner before resizing,
+       and ``b`` held most of the path, half of its resistance in the
+       one-unit replica diode. The replica is now four units, the load
+       resistor about 10 kohm and stages 1 and 2 two units each, while the
+       core and its headroom are unchanged.
+     - ``delay`` at every corner; time constants in the design note on the
+       input path.
+   * - R4.3
+     - No run covered slow MOS at 100 C.
+     - serious
+     - The lock adds ``ss_hot`` to both limits files and to the residual,
+       untrimmed and coverage rows. The crossings add ``ss_hot_bcs``.
+     - every row of the lock; ``make crossings``.
+   * - R4.4
+     - The residual after a real power-up is never measured.
+     - minor
+     - ``channel`` sweeps the trip at its own settled code after its
+       decisions.
+     - project row ``channel_residual`` at every corner.
+   * - R4.5
+     - ``calibrate``, ``converge`` and ``drift`` read the code at a fixed
+       time without checking ``done``.
+     - minor
+     - Every bench that reads the code checks that ``done`` rose after the
+       release and before the read, and prints no figure otherwise.
+     - ``calibrate``, ``converge``, ``drift``, ``channel``; a copy of
+       ``calibrate`` reading at 1700 ns printed its error and no figure.
+   * - R4.6
+     - ``dac_loop`` holds ``in`` at 0.38 V at every corner.
+     - minor
+     - It runs at 0.22 V and at 0.38 V and prints the worse figure.
+     - ``dac_sink_loop``, ``dac_feed_loop``, ``dac_sink_error``.
+   * - R4.7
+     - ``calibrate`` and ``saturation`` find their operating point only by
+       ngspice's transient fallback.
+     - minor
+     - Not fixed. Three recorded attempts (a nodeset on the bench
+       references, iteration and stepping options with KLU, partial
+       nodesets) failed, and only a nodeset of about 130 nodes copied from
+       a converged run worked, which would break at any change of size or
+       node. Every sweep starts three points before its range and reads
+       nothing there, because the first points after the fallback can be
+       off the solution. The fallback remains at ``ss_hot`` for the benches
+       that run the FSM and at ``ss_cold`` and ``ss_hot`` for
+       ``saturation``.
+     - design note on the operating-point fallback; signoff's notes in
+       the sign-off run.
+   * - R4.8
+     - CI took 35 min 22 s, and ``ss_hot`` adds runs.
+     - minor
+     - Trip sweeps run coarse then fine, benches save only what they read,
+       the search transients run at a 2 ns step and ngspice's default
+       tolerance with the noise held for 4 ns, and ``channel`` releases
+       reset at 3 us.
+     - CI time in the README; design note on the benches' run time.
+   * - R4.9
+     - The planted gain-load fault keeps a false comment.
+     - minor
+     - The patched line states its own length and resistance.
+     - reading of the patch.
+   * - R4.10
+     - Headroom is spent at both ends (``vcn`` 0.205 V at ``ss_cold``,
+       saturation 3.1 mV at ``ff_hot``, -1.9 mV at the fast, 1.08 V
+       crossing).
+     - minor
+     - The delay was won in the gain stage, so neither figure moved. The
+       crossing case stays listed.
+     - ``cascode_headroom``, ``saturation_margin``, ``make crossings``.
+   * - R4.11
+     - At ``ss_hot`` the most significant decision is taken while ``b``
+       and ``vref`` still recover from the calibration capacitor, which
+       ``cal`` connects at 0 V.
+     - serious
+     - While ``cal`` is low the capacitor is held at ``vpre``, a one-unit
+       copy of the replica diode, so it meets ``b`` near its level and
+       ``vref`` carries nothing more.
+     - ``residual_offset`` at ``ss_hot`` over 20 samples.
+
+6 Review of the plan for the modes
+==================================
+
+The plan for the programmable threshold and the eight-column array was
+reviewed by hand calculation. Its findings are listed in the table below.
+Neither mode is built yet, and both stand in the pending list, so a finding
+whose part is not built is covered by the bench named in its plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DM1
+     - Eight columns sharing one ``vcg`` and ``vcn`` disturb each other by
+       about 2 uA at a neighbour's input.
+     - serious
+     - Each column keeps its own bias generator, replica loop and ``vcn``
+       stack.
+     - the array bench, not built yet.
+   * - DM2
+     - Binary-weighted threshold units put all 15 unit errors on code 7.
+     - serious
+     - Thermometer-coded unary units of about 100 um2.
+     - threshold error at codes 1, 7, 8 and 15, not built yet.
+   * - DM3
+     - A larger M3 for high threshold codes adds uncalibrated error and
+       breaks M2's saturation margin at ``ff_hot``.
+     - serious
+     - Input resistance is measured at ``th`` = 1 and 15 before any
+       resizing, and the whole stage scales if needed.
+     - ``rin`` at ``th`` = 1 and 15, not built yet.
+   * - DM4
+     - The delay budget ignored T0's rise with temperature and loads, and
+       missed the node ``d2``.
+     - serious
+     - T0 + 0.92 tau is budgeted with T0 from a loaded ``ss_hot`` run, and
+       ``in``, ``d2``, ``b`` and ``vref`` were measured at every corner.
+     - ``delay`` at every corner; design note on the input path's time
+       constants.
+   * - DM5
+     - Sequential calibration of eight columns takes 250 cycles.
+     - serious
+     - One engine runs the eight searches in parallel in 33 cycles.
+     - array calibration bench, not built yet.
