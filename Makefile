@@ -121,7 +121,7 @@ $(SIGNOFF_VALUES):
 
 # each block's shortest bench at the corner crossings, a record outside CI
 CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs ss_hot_bcs
-CROSSING_BENCHES := rin saturation replica_loop dac_loop delay channel
+CROSSING_BENCHES := rin saturation replica_loop dac_loop startup delay channel
 
 # A missed row is part of the record, so every corner runs and its log is kept.
 crossings: rtl layout

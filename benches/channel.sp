@@ -64,10 +64,10 @@ let t_stop    = t_release + 5400n
 let t_clock   = t_release + 0.2n
 
 * The power-up and search transient runs at ngspice's default tolerance, with
-* a 2 ns longest step. The trip sweep below returns to reltol=1e-4, because it
+* a 1 ns longest step. The trip sweep below returns to reltol=1e-4, because it
 * resolves nanoamperes.
 option reltol=1e-3
-tran 2n $&t_stop
+tran 1n $&t_stop
 option reltol=1e-4
 
 * calibration, counted only when done rose before the code read
@@ -121,8 +121,8 @@ if $done_ok = 1
   let wrong = $release_wrong
   let slot = 0
   while slot lt 18
-    let first = floor((t_release + 1845n + slot * 200n) / 2n)
-    let last  = floor((t_release + 1995n + slot * 200n) / 2n)
+    let first = floor((t_release + 1845n + slot * 200n) / 1n)
+    let last  = floor((t_release + 1995n + slot * 200n) / 1n)
     let high_first = v(dout)[first] gt v(half)[first]
     let high_last  = v(dout)[last] gt v(half)[last]
     if (high_first ne expect[slot]) | (high_last ne expect[slot])

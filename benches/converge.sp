@@ -97,11 +97,11 @@ alterparam usefsm = 1
 alterparam inj_low = $inj_low_value
 alterparam inj_high = $inj_high_value
 reset
-* The search transient runs at ngspice's default tolerance, with a 2 ns
+* The search transient runs at ngspice's default tolerance, with a 1 ns
 * longest step. The trip sweeps return to reltol=1e-4, because they resolve
 * nanoamperes.
 option reltol=1e-3
-tran 2n 3900n
+tran 1n 3900n
 option reltol=1e-4
 
 * Each code counts only when done rose after its own release and before

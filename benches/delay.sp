@@ -32,7 +32,9 @@ print trip_ua
 * steps about it
 alterparam itrip = $trip_value
 reset
-tran 0.05n 1200n
+* The step is capped at 0.5 ns. On the delay curve's deck, a cap of 0.05 ns
+* ran five times as long and moved the 0.8 uA delays by 0.03 ns at most.
+tran 0.1n 1200n 0 0.5n
 meas tran mid_rise find i(vcol) at=450n
 meas tran low_rise find i(vcol) at=290n
 meas tran mid_fall find i(vcol) at=1050n

@@ -21,7 +21,7 @@ vrst    rst_n 0 {vdd}
 
 .control
 save v(xdut.xcore.vcg)
-tran 0.2n 3u
+tran 1n 3u
 
 * A failed meas keeps the value set here, which marks the run invalid.
 let vcg_start = -1

@@ -15,8 +15,8 @@ threshold current from ``in``, so only the difference reaches the
 comparator. A diode-connected NMOS (M1) holds ``in`` at low resistance, and
 a common-gate NMOS (M2) with its source on ``in`` turns the difference into
 a swing on node ``b``, which a cascoded 20 uA PMOS source loads. Node ``b``
-is held near the trip of the first gain stage by a 20 kohm poly resistor to
-a replica of that stage. Three ratioed stages and one CMOS stage square
+is held near the trip of the first gain stage by a 10 kohm poly resistor to
+a four-unit replica of that stage. Three ratioed stages and one CMOS stage square
 ``b`` into ``cmp``, and a kit flip-flop samples ``cmp`` into ``dout`` on
 every rising clock edge. The common-gate bias comes from a replica of the
 stage whose upper node an amplifier holds at the trip level of the gain
@@ -83,7 +83,7 @@ Pin             Direction  Function
 3 Operating conditions
 ======================
 
-The channel is specified at the three corners listed below. The bench
+The channel is specified at the four corners listed below. The bench
 currents come from cascoded kit PMOS mirrors of at least 20 Mohm, and the
 column is a current source of 0 to 20 uA in parallel with 200 kohm and
 100 fF.
@@ -94,21 +94,35 @@ Corner      MOS      Supply  Temperature  Resistors and capacitors
 tt          typical  1.2 V   27 C         typical
 ss_cold     slow     1.08 V  0 C          worst case
 ff_hot      fast     1.32 V  100 C        best case
+ss_hot      slow     1.08 V  100 C        worst case
 ==========  =======  ======  ===========  =========================
 
-The corner crossings beyond these three (slow at 1.32 V, fast at 1.08 V, and
+The corner crossings beyond these four (slow at 1.32 V, fast at 1.08 V, and
 the resistor extremes swapped) are recorded in the project's record of the
 corner crossings.
 
 4 Start-up and calibration
 ==========================
 
-The bias generator is self-biased from ``ibias``. Its replica amplifier
-charges the 5 pF compensation on ``vcg`` with about 1 uA, so ``rst_n`` must
-stay low for 6 us after the supply and ``ibias`` are up. The settling takes
-5.3 us at ss_cold to within 0.3 mV (start-up transient of the
-``replica_loop`` bench, extracted core). The trim DAC settles within half an
-LSB in 1.9 to 2.3 us (``dac_loop`` bench, schematic).
+The bias generator is self-biased from ``ibias``. A start-up boost charges
+the 5 pF compensation on ``vcg`` directly while the replica carries less
+than about 80 % of its current, and a pull-down brings the trim DAC's unit
+gates to their level. ``rst_n`` must stay low for 3 us after the supply
+starts to ramp, with ``ibias`` present. The slowest settling after a 200 ns
+supply ramp is given below (``startup`` bench, extracted core): ``vcg``
+within 0.2 mV of its final value and the trim DAC's output within half an
+LSB, whichever comes later.
+
+==========  ==============
+Corner      Settled after
+==========  ==============
+tt          @SU_TT@
+ss_cold     @SU_SSC@
+ff_hot      @SU_FFH@
+ss_hot      @SU_SSH@
+==========  ==============
+
+The release at 3 us keeps at least 50 % margin over the slowest of these.
 
 Calibration starts when ``rst_n`` is released and takes 33 clock cycles
 (1.65 us at 20 MHz). The FSM synchronises the release itself, so ``rst_n``

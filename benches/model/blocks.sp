@@ -45,7 +45,8 @@ alterparam code_static = 32
 alterparam itrip = $trip_value
 reset
 echo "placed_trip_a = $trip_value"
-tran 0.05n $&tstop
+* The step is capped at 0.5 ns, as in the delay bench.
+tran 0.1n $&tstop 0 0.5n
 wrdata steps.txt i(vcol) v(cmp) v(half)
 .endc
 .end

@@ -10,16 +10,18 @@ The comparator is a common-gate current comparator. A diode-connected NMOS
 (M1) holds the column node `in` at low impedance, a wide common-gate NMOS (M2)
 with its source on `in` turns the current difference into a swing on node
 `b`, and a cascoded PMOS current source (M3, 20 uA) loads it. Node `b` is tied
-through a 20 kohm poly resistor to a replica of the first gain stage, which
-keeps it within tens of millivolts of the trip, so both cascodes stay
-saturated. Three identical ratioed stages and one CMOS stage square `b` into
-`cmp`, which a kit flip-flop samples into `dout`. A replica of M1, M2, M3 and
+through a 10 kohm poly resistor to a four-unit replica of the first gain
+stage, which keeps it within tens of millivolts of the trip, so both cascodes
+stay saturated. Three ratioed stages and one CMOS stage square `b` into `cmp`,
+which a kit flip-flop samples into `dout`. A replica of M1, M2, M3 and
 their cascodes sets the common-gate bias `vcg`. A small amplifier holds the
 replica's upper node at the trip level of a copy of the first gain stage, so
 the replica sees the drain voltages of the real stage at the decision. A
 wide-swing cascode mirror draws the threshold from `in`, and a bipolar trim
 DAC in 125 nA steps cancels the column shunt's current and the comparator's
-own offset.
+own offset. A start-up boost in the bias generator and a pull-down in the
+trim DAC bring the bias and the DAC to their levels within 2 us of the
+supply ramp.
 
 The core (comparator stage, threshold mirror and bias generator) is drawn by
 `layout/tekcmp_core.py` in common-centroid with dummies, and every bench
@@ -33,7 +35,7 @@ gain stage stay schematic.
                                   |                                    | M3 20 uA, M3C
  column ------------------------- in --> M1 (diode)                    b --+--> gain (4 stages) --> cmp --> DFF --> dout
  (0-20 uA || 200 kohm || 100 fF)  |                                    |   |
-          ical --> calsw ---------+       M2 source on in, gate vcg    M2C  +-- 20 kohm -- stage-1 replica
+          ical --> calsw ---------+       M2 source on in, gate vcg    M2C  +-- 10 kohm -- stage-1 replica
           trimdac ----------------+ (c - 23) x 125 nA, half-LSB round sink
           ibias --> biasgen --> vbp, vbpc, vcg (replica loop), vcn, vcas, ibn
   tekcmp_cal_fsm (SystemVerilog): rst_n, clk, dout --> cal, round, code[5:0], col_en, done
@@ -54,11 +56,11 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 |---|---|---|
 | Comparator stage | `tekcmp_cgc` | M1, M2, M2C, M3C, M3 |
 | Threshold mirror | `tekcmp_refmirror` | wide-swing cascode NMOS mirror, 1:1 |
-| Bias generator | `tekcmp_biasgen` | self-biased NMOS and PMOS cascode references on rppd, replica of the comparator stage with its amplifier and 5 pF compensation, cascode gates, `ibn` for the DAC |
+| Bias generator | `tekcmp_biasgen` | self-biased NMOS and PMOS cascode references on rppd, replica of the comparator stage with its amplifier, 5 pF compensation and start-up boost, cascode gates, `ibn` for the DAC |
 | Core | `tekcmp_core` | the three blocks above, drawn |
 | Calibration switch | `tekcmp_calsw` | transmission gates steering `ical` to `in` or to a dump diode |
-| Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 23 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed |
-| Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, stage-1 replica and load resistor on `b`, 0.5 pF MIM switched onto `b` while `cal` is high |
+| Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 23 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed, start-up pull-down on the unit gates |
+| Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, four-unit stage-1 replica and load resistor on `b`, 1.4 pF MIM switched onto `b` while `cal` is high and held at a replica level while it is low |
 | Channel | `tekcmp_channel` | all of the above, `sg13g2_dfrbpq_1`, `sg13g2_buf_1` on every FSM input |
 | Calibration FSM | `tekcmp_cal_fsm` | two-stage reset synchroniser (the settling at code 32), six bits of five cycles, release: 33 cycles |
 | Channel model | `model/tekcmp_channel.sv` | real-number SystemVerilog model, parameters from the `model` bench's block runs |
@@ -132,11 +134,11 @@ and the FSM's flow:
 
     make test
 
-The channel needs its bias to settle for 6 us after the supply is up before
-`rst_n` is released. The replica amplifier charges its 5 pF compensation on
-`vcg` with about 1 uA, which takes 5.3 us at ss_cold to settle within 0.3 mV
-(start-up transient of the `replica_loop` deck, extracted core). The trim DAC
-settles within half an LSB in 1.9 to 2.3 us (`dac_loop`, schematic).
+`rst_n` must stay low for 3 us after the supply starts to ramp. The bias
+and the trim DAC settle within @SU_MAX@ after a 200 ns ramp at every corner
+(`vcg` within 0.2 mV, the DAC within half an LSB, `startup` bench, extracted
+core), so the release keeps at least 50 % margin. The `channel` bench
+releases `rst_n` there.
 
 Other targets are listed below.
 
