@@ -40,12 +40,10 @@ save v(half) v(cmp) v(ith) v(ical) v(fsm_done) v(fsm_code5) v(fsm_code4)
 * Calibration
 * -----------------------------------------------------------------------------
 
-* The search transient runs at ngspice's default tolerance, with a 1 ns
-* longest step. The trip sweeps return to reltol=1e-4, because they resolve
-* nanoamperes.
-option reltol=1e-3
+* The search transient keeps reltol=1e-4 with a 1 ns longest step. At
+* ngspice's default tolerance the steps of the injected noise stopped 2 of 80
+* runs with a time step too small.
 tran 1n 1780n
-option reltol=1e-4
 
 * The code counts only when done rose before it was read.
 let t_done = 0

@@ -16,3 +16,12 @@ on that host (86 to 95 s a run, against 122 to 144 s at reltol=5e-4 and
 about 175 s at reltol=1e-4), so every search transient (`calibrate`,
 `converge`, `drift` and `channel`) now runs with a 1 ns longest step at
 reltol=1e-3. The ss_cold sample 2 then finished with a residual of 0.82 nA.
+
+A fresh-clone CI run with that setting still stopped 2 of its 80 calibrate
+runs the same way (tt sample 20 at 1.378 us, ff_hot sample 20 at 1.587 us),
+while the `converge`, `drift` and `channel` runs, which inject no noise,
+finished in this and the whole sign-off run before (36 runs at reltol=1e-3).
+The steps of the injected noise are the likely trigger. `calibrate` has gone
+back to reltol=1e-4 for its search transient, keeping the 1 ns step and the
+noise held for 4 ns. This costs about 80 s a run, so CI runs longer than its
+30 minute aim.
