@@ -8,15 +8,15 @@
 // The defaults are the typical corner's figures from the model bench on the
 // extracted core, which sets them again at each corner it runs.
 module tekcmp_channel #(
-  parameter real OFFSET       = -1.489e-6,  // untrimmed offset at code 31.5, shunt at V_IN0 removed (A)
+  parameter real OFFSET       = -1.434e-6,  // untrimmed offset at code 31.5, shunt at V_IN0 removed (A)
   parameter real LSB          = 125.7e-9,   // trim step at the nominal bias (A)
-  parameter real V_IN0        = 0.3063,     // v(in) at the trip (V)
-  parameter real R_IN         = 1.271e3,    // input resistance at the trip (ohm)
+  parameter real V_IN0        = 0.3064,     // v(in) at the trip (V)
+  parameter real R_IN         = 1.257e3,    // input resistance at the trip (ohm)
   parameter real R_COLUMN     = 200.0e3,    // column shunt (ohm)
-  parameter real RISE_T0      = 2.693e-9,   // gain chain delay, rising cmp (s)
-  parameter real RISE_TAU     = 5.040e-9,   // time constant of b, rising (s)
-  parameter real FALL_T0      = 2.730e-9,   // gain chain delay, falling cmp (s)
-  parameter real FALL_TAU     = 4.980e-9,   // time constant of b, falling (s)
+  parameter real RISE_T0      = 2.919e-9,   // gain chain delay, rising cmp (s)
+  parameter real RISE_TAU     = 2.923e-9,   // time constant of b, rising (s)
+  parameter real FALL_T0      = 2.948e-9,   // gain chain delay, falling cmp (s)
+  parameter real FALL_TAU     = 2.997e-9,   // time constant of b, falling (s)
   parameter real IBIAS_NOM    = 10.0e-6,    // bias current that the LSB is stated at (A)
   parameter real CLK_TO_Q     = 0.2e-9      // sg13g2_dfrbpq_1, typical Liberty, light load (s)
 ) (
