@@ -100,7 +100,7 @@ TYPICAL_CURVES := doc/plots/tekcmp_trim.png doc/plots/tekcmp_temp.png doc/plots/
 plots: $(CORNER_CURVES) $(TYPICAL_CURVES) doc/plots/tekcmp_residual.png
 
 $(PLOT_RUNS)/corners/complete: plots/plots.toml plots/delay.sp plots/trip.sp $(CORE_GDS) | build/tekcmp_cal_fsm.vvp
-	signoff sim plots/plots.toml plot_delay plot_trip --corner tt,ss_cold,ff_hot -j 2 --out $(dir $@)
+	signoff sim plots/plots.toml plot_delay plot_trip --corner tt,ss_cold,ff_hot,ss_hot -j 2 --out $(dir $@)
 	touch $@
 
 $(PLOT_RUNS)/typical/complete: plots/plots.toml plots/trim.sp plots/temp.sp plots/rin.sp $(CORE_GDS) | build/tekcmp_cal_fsm.vvp $(PLOT_RUNS)/corners/complete

@@ -4,8 +4,8 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-set corners {tt ss_cold ff_hot}
-array set colour {tt "#000000" ss_cold "#1f5fbf" ff_hot "#c0392b"}
+set corners {tt ss_cold ff_hot ss_hot}
+array set colour {tt "#000000" ss_cold "#1f5fbf" ff_hot "#c0392b" ss_hot "#d68910"}
 set work [file join build plots gnuplot]
 
 # -----------------------------------------------------------------------------
@@ -79,7 +79,7 @@ proc line_style {corner} {
 # -----------------------------------------------------------------------------
 
 # make plots:
-#   signoff sim plots/plots.toml plot_delay plot_trip --corner tt,ss_cold,ff_hot -j 2 --out build/plots/corners
+#   signoff sim plots/plots.toml plot_delay plot_trip --corner tt,ss_cold,ff_hot,ss_hot -j 2 --out build/plots/corners
 #   tclsh plots/plots.tcl delay build/plots/corners doc/plots/tekcmp_delay.png
 proc curve_delay {runs png} {
     set views {}
@@ -112,7 +112,7 @@ proc curve_delay {runs png} {
     set view [join [lsort -unique $views] ", "]
     set data [write_data delay $blocks]
     render $png delay [string map [list DATA "\"$data\""] "
-set title \"Decision delay against overdrive, tt, ss_cold, ff_hot ($view)\"
+set title \"Decision delay against overdrive, tt, ss_cold, ff_hot, ss_hot ($view)\"
 set xlabel \"Overdrive past the trip (uA), step from 1.2 uA on the other side\"
 set ylabel \"Delay to cmp at vdd/2 (ns)\"
 set logscale x
@@ -129,7 +129,7 @@ plot [join $plot ", \\\n     "]
 # -----------------------------------------------------------------------------
 
 # make plots:
-#   signoff sim plots/plots.toml plot_delay plot_trip --corner tt,ss_cold,ff_hot -j 2 --out build/plots/corners
+#   signoff sim plots/plots.toml plot_delay plot_trip --corner tt,ss_cold,ff_hot,ss_hot -j 2 --out build/plots/corners
 #   tclsh plots/plots.tcl trip build/plots/corners doc/plots/tekcmp_trip.png
 proc curve_trip {runs png} {
     set views {}
@@ -157,7 +157,7 @@ proc curve_trip {runs png} {
     set view [join [lsort -unique $views] ", "]
     set data [write_data trip $blocks]
     render $png trip [string map [list DATA "\"$data\""] "
-set title \"Trip transfer at code 32, half-LSB sink on, tt, ss_cold, ff_hot ($view)\"
+set title \"Trip transfer at code 32, half-LSB sink on, tt, ss_cold, ff_hot, ss_hot ($view)\"
 set xlabel \"Column source current (uA), 200 kohm shunt in place\"
 set ylabel \"v(cmp) (V)\"
 set y2label \"v(b) (V), dashed\"
@@ -193,7 +193,7 @@ proc curve_residual {values png} {
         figure [format "%-8s %d samples, worst %.1f nA (sample %d)" $corner [llength $pairs] $value $sample]
         set count [expr {max($count, [llength $pairs])}]
         lappend blocks $pairs
-        set shift [expr {0.2 * ($index - 1)}]
+        set shift [expr {0.15 * ($index - 1.5)}]
         lappend plot "DATA index $index using (\$1 + $shift):2 with points [line_style $corner] pt 7 ps 0.9 title \"$corner\""
         incr index
     }
