@@ -5,8 +5,8 @@ tekcmp corner crossings
 1 Corners
 =========
 
-Each block's shortest bench was run once at the crossings that the
-specification's ranges allow, beyond the three sign-off corners. The corners
+Each block's shortest bench is run once at the crossings that the
+specification's ranges allow, beyond the four sign-off corners. The corners
 are defined in ``crossings/crossings.toml`` and listed below.
 
 .. list-table::
@@ -37,9 +37,22 @@ are defined in ``crossings/crossings.toml`` and listed below.
      - 1.32 V
      - 100 C
      - worst case
+   * - ``ss_hot_bcs``
+     - slow
+     - 1.08 V
+     - 100 C
+     - best case
 
 2 Results
 =========
+
+The crossings have not been run again on the present design, which has the
+start-up boost, the faster gain stage and the ``ss_hot_bcs`` crossing. A run
+was started on 2026-12-26 at the lowest priority beside the sign-off and
+stopped before any bench finished, so the table below holds the earlier
+design and has no ``ss_hot_bcs`` column. The core's devices and bias are
+unchanged since, so the headroom figures still stand for it, while the delay,
+power and decisions do not.
 
 The figures below come from one run of ``make crossings`` on 2026-12-25, with
 the core extracted from its layout and every other block schematic. The

@@ -116,10 +116,10 @@ LSB, whichever comes later.
 ==========  ==============
 Corner      Settled after
 ==========  ==============
-tt          @SU_TT@
-ss_cold     @SU_SSC@
-ff_hot      @SU_FFH@
-ss_hot      @SU_SSH@
+tt          1.58 us
+ss_cold     1.74 us
+ff_hot      1.35 us
+ss_hot      1.93 us
 ==========  ==============
 
 The release at 3 us keeps at least 50 % margin over the slowest of these.
@@ -155,38 +155,40 @@ shunt's current over the corners, so the net current into ``in`` is
 ============================
 
 The figures below come from the sign-off run of a fresh clone with
-``.ci/run`` on 2026-12-25 (commit e8c9547, ``signoff run
+``.ci/run`` on 2026-12-26 (commit 3dec0dd, ``signoff run
 signoff/tekcmp.toml``). The core is simulated as extracted from its layout,
 and the trim DAC, calibration switch and gain stage as schematics with
 estimated wire loads. Offsets under mismatch use 20 fixed-seed samples at
 each corner and the drift 10 samples at tt. The ``calibrate`` bench injects
 the channel's input noise during calibration, sized from ``.noise``. The
 ``saturation`` row probes the schematic devices at DC, and the DAC rows run
-the schematic DAC alone.
+the schematic DAC alone at each corner's own level of ``in``.
 
-=================================  ================  ================  ================  ================  ================
-Parameter                          Limit             tt                ss_cold           ff_hot            Bench
-=================================  ================  ================  ================  ================  ================
-Threshold                                            10 uA             10 uA             10 uA             bench current
-Wrong decisions after calibration  0                 0                 0                 0                 ``channel``
-Calibration cycles                 at most 40        33                33                33                ``channel``
-Supply power while comparing       at most 400 uW    186.7 uW                                              ``channel``
-Delay, 1 uA step, worst edge       at most 10 ns     7.19 ns           8.83 ns           6.85 ns           ``delay``
-Residual offset, worst of 20       at most 200 nA    131.0 nA          103.1 nA          135.3 nA          ``calibrate``
-Untrimmed offset, 20 samples       reported          -1430 to 1004 nA  -1004 to 1365 nA  -1998 to 638 nA   ``calibrate``
-Untrimmed, mean +/- 3 sigma        within 3544 nA    -1967 to 2048 nA  -1589 to 2234 nA  -2504 to 1712 nA  ``calibrate``
-Nominal offset at code 32          within 500 nA     31.8 nA           326.7 nA          -378.4 nA         ``rin``
-Trim step                          119 to 131 nA     125.7 nA          123.8 nA          129.2 nA          ``converge``
-Residual at codes 1 and 62         at most 200 nA    2.0, 1.6 nA       0.8, 1.0 nA       3.8, 2.7 nA       ``converge``
-Drift, 27 C to 0 and 100 C         at most 1 uA      0.41 uA                                               ``drift``
-DC input resistance, 0 to 20 uA    at most 10 kohm   1.48 kohm         2.38 kohm         1.64 kohm         ``rin``
-vcn below vdd                      at least 0.2 V    0.443 V           0.205 V           0.716 V           ``rin``
-Saturation margin                  at least 0 V      19.9 mV           31.9 mV           3.1 mV            ``saturation``
-Replica loop overshoot             at most 10 %      0.004 %           0.010 %           0.057 %           ``replica_loop``
-DAC sink, feed overshoot           at most 10 %      0.02, 0.63 %      0.03, 0.64 %      0.02, 0.96 %      ``dac_loop``
-DAC fixed sink error               at most 0.25 LSB  0.006 LSB         0.000 LSB         0.098 LSB         ``dac_loop``
-Input noise, estimate              reported          70.8 nA           61.5 nA           81.7 nA           ``noise``
-=================================  ================  ================  ================  ================  ================
+=================================  ================  ================  ================  ================  ================  ================
+Parameter                          Limit             tt                ss_cold           ff_hot            ss_hot            Bench
+=================================  ================  ================  ================  ================  ================  ================
+Threshold                                            10 uA             10 uA             10 uA             10 uA             bench current
+Wrong decisions after calibration  0                 0                 0                 0                 0                 ``channel``
+Calibration cycles                 at most 40        33                33                33                33                ``channel``
+Supply power while comparing       at most 400 uW    283.0 uW                                                                ``channel``
+Residual after power-up            at most 200 nA    35.3 nA           48.9 nA           2.9 nA            46.8 nA           ``channel``
+Bias settled after the ramp        at most 4 us      1.58 us           1.74 us           1.35 us           1.93 us           ``startup``
+Delay, 1 uA step, worst edge       at most 10 ns     5.80 ns           6.80 ns           5.68 ns           8.12 ns           ``delay``
+Residual offset, worst of 20       at most 200 nA    127.4 nA          133.6 nA          167.0 nA          156.3 nA          ``calibrate``
+Untrimmed offset, 20 samples       reported          -1756 to 1620 nA  -1258 to 1743 nA  -2658 to 1681 nA  -1404 to 1343 nA  ``calibrate``
+Untrimmed, mean +/- 3 sigma        within 3544 nA    -2404 to 3021 nA  -1846 to 2919 nA  -3437 to 3343 nA  -1927 to 2569 nA  ``calibrate``
+Nominal offset at code 32          within 500 nA     96.5 nA           369.9 nA          -320.9 nA         140.7 nA          ``rin``
+Trim step                          119 to 131 nA     125.7 nA          123.8 nA          129.5 nA          124.4 nA          ``converge``
+Residual at codes 1 and 62         at most 200 nA    2.1, 1.5 nA       0.9, 0.8 nA       3.7, 2.8 nA       2.1, 1.3 nA       ``converge``
+Drift, 27 C to 0 and 100 C         at most 1 uA      0.41 uA                                                                 ``drift``
+DC input resistance, 0 to 20 uA    at most 10 kohm   1.37 kohm         1.29 kohm         1.63 kohm         1.72 kohm         ``rin``
+vcn below vdd                      at least 0.2 V    0.443 V           0.205 V           0.716 V           0.285 V           ``rin``
+Saturation margin                  at least 0 V      19.9 mV           31.9 mV           3.2 mV            22.7 mV           ``saturation``
+Replica loop overshoot             at most 10 %      0.000 %           0.005 %           0.061 %           0.066 %           ``replica_loop``
+DAC sink, feed overshoot           at most 10 %      0.02, 0.63 %      0.03, 0.64 %      0.01, 0.96 %      0.01, 0.93 %      ``dac_loop``
+DAC fixed sink error               at most 0.25 LSB  0.009 LSB         0.001 LSB         0.161 LSB         0.014 LSB         ``dac_loop``
+Input noise, estimate              reported          102.8 nA          86.2 nA           128.6 nA          89.9 nA           ``noise``
+=================================  ================  ================  ================  ================  ================  ================
 
 The input noise is an estimate. ngspice has no periodic noise analysis, and
 its devices make no noise in a transient, so the ``noise`` bench integrates
@@ -204,7 +206,11 @@ unsettled at the start of that run.
 The curves below come from ``make plots`` (``signoff sim`` runs of the
 decks in ``plots/`` on 2026-12-25, extracted core with the other blocks
 schematic, nominal sample), except the residual offset, which is read from
-the sign-off run named in its title.
+the sign-off run named in its title. They were made on the earlier gain
+stage (20 kohm load resistor, one-unit replica, 0.5 pF calibration
+capacitor) at three corners and have not been remade for the present one,
+so they show its shapes but not its figures. Section 5 holds the present
+figures.
 
 The delay against overdrive is shown below for both edges at each corner.
 Each step starts 1.2 uA on the other side of the trip, and the delay runs
@@ -213,8 +219,8 @@ from the input's half-way point to ``cmp`` at ``vdd``/2.
 .. image:: plots/tekcmp_delay.png
 
 The trip transfer at code 32 with the half-LSB sink on is shown below.
-``b`` moves by about 20 mV per uA about the trip, which its load resistor
-sets, and the gain chain squares it.
+On that gain stage ``b`` moved by about 20 mV per uA about the trip, which
+its load resistor sets, and the gain chain squares it.
 
 .. image:: plots/tekcmp_trip.png
 
@@ -269,23 +275,22 @@ from 1.2 uA on the other side, give T0 and TAU of each edge by least squares.
 The bench then runs the model in Icarus with the ``delay`` bench's 1 uA step
 about the model's own trip and compares its delay with the transistors'. The
 parameters of each corner are listed below (``model`` bench in the sign-off
-run named in section 5, whose figures equal those of this bench's own
-``signoff sim`` runs at each corner).
+run named in section 5).
 
-==========================  ==============  ==============  ==============
-Parameter                   tt              ss_cold         ff_hot
-==========================  ==============  ==============  ==============
-OFFSET                      -1488.7 nA      -1482.2 nA      -1542.8 nA
-LSB                         125.66 nA       123.82 nA       129.22 nA
-V_IN0                       0.306 V         0.359 V         0.233 V
-R_IN                        1.271 kohm      1.197 kohm      1.506 kohm
-T0, rise and fall           2.69, 2.73 ns   2.42, 2.44 ns   2.92, 3.04 ns
-TAU, rise and fall          5.04, 4.98 ns   7.35, 7.54 ns   4.26, 4.14 ns
-Worst fit error             3.4 %           8.7 %           2.0 %
-1 uA step, transistors      7.19, 7.22 ns   8.73, 8.95 ns   6.82, 6.84 ns
-1 uA step, model            7.31, 7.29 ns   9.16, 9.35 ns   6.82, 6.83 ns
-Model against transistors   1.7 %           4.9 %           0.1 %
-==========================  ==============  ==============  ==============
+=========================  =============  =============  =============  =============
+Parameter                  tt             ss_cold        ff_hot         ss_hot
+=========================  =============  =============  =============  =============
+OFFSET                     -1433.9 nA     -1437.0 nA     -1485.2 nA     -1414.5 nA
+LSB                        125.66 nA      123.82 nA      129.51 nA      124.36 nA
+V_IN0                      0.306 V        0.359 V        0.233 V        0.311 V
+R_IN                       1.257 kohm     1.180 kohm     1.493 kohm     1.572 kohm
+T0, rise and fall          2.92, 2.95 ns  3.15, 3.04 ns  2.94, 3.05 ns  3.83, 3.90 ns
+TAU, rise and fall         2.92, 3.00 ns  3.92, 4.13 ns  2.75, 2.72 ns  4.42, 4.50 ns
+Worst fit error            5.0 %          2.3 %          5.5 %          3.2 %
+1 uA step, transistors     5.69, 5.81 ns  6.75, 6.82 ns  5.58, 5.68 ns  7.96, 8.12 ns
+1 uA step, model           5.60, 5.69 ns  6.73, 6.82 ns  5.46, 5.54 ns  7.88, 8.02 ns
+Model against transistors  1.9 %          0.2 %          2.4 %          1.2 %
+=========================  =============  =============  =============  =============
 
 The model's defaults are the typical figures. For another corner, its
 parameters are overridden with the figures that the ``model`` bench writes
@@ -332,8 +337,8 @@ The core (comparator stage, threshold mirror and bias generator) is drawn by
 its replica, M3 with its reference and the two halves of the threshold
 mirror are each interdigitated in common centroid, with dummies at both ends
 of each matched row and a substrate or well tap strip along every row. The
-core's bounding box is 18404 um2 (152 by 121 um, row ``core_area`` of the
-sign-off run named in section 5). It passes the kit's DRC and LVS in
+core's bounding box is 19427 um2 (153.6 by 126.5 um, row ``core_area`` of
+the sign-off run named in section 5). It passes the kit's DRC and LVS in
 ``signoff run signoff/tekcmp_core.toml``, and every bench of the channel
 simulates its netlist extracted by Magic. The trim DAC, the calibration
 switch and the gain stage stay schematic, with estimated wire loads.
@@ -347,15 +352,20 @@ Every locked row of the specification is met at every corner in the
 sign-off run named in section 5, on the extracted core. The items listed
 below stay open, each with its reason in the project's pending list.
 
-* The delay misses its 5 ns stretch goal (8.83 ns at ss_cold) and the
-  residual offset its 80 nA stretch goal (135.3 nA at ff_hot). Stretch rows
+* The delay misses its 5 ns stretch goal (8.12 ns at ss_hot)
+  and the residual offset its 80 nA stretch goal (167.0 nA at ff_hot sample 4). Stretch rows
   are printed and gate nothing.
 * At the corner crossing of the fast process at 1.08 V and 100 C, the
-  saturation margin of M2 is -1.9 mV (record of the corner crossings). The
-  three sign-off corners keep at least 3.1 mV.
+  saturation margin of M2 is -1.9 mV on the earlier gain stage (record of the corner crossings). The
+  four sign-off corners keep at least 3.2 mV.
 * Three layout rules of the core (latch-up distance, latch-up areas, space
   beside wide lines) are measured by the project's rule script in its tests
-  (8.2 um against 20 um, 61 areas, no violation), because signoff runs a
+  (15.0 um against 20 um, 71 areas, no violation), because signoff runs a
   command bench only when it reads a netlist.
 * The channel bench co-simulates the FSM's RTL. The routed netlist runs only
   in the FSM bench around the model.
+* In the benches that run the FSM at ss_hot, and in ``saturation`` at
+  ss_cold and ss_hot, ngspice finds the first operating point only by its
+  transient fallback. Every sweep starts three points before its range and
+  reads nothing there.
+* The programmable threshold and the eight-column array are not built yet.

@@ -349,10 +349,13 @@ README, on the extracted core, unless the row names another run.
      - CI took 35 min 22 s, and ``ss_hot`` adds runs.
      - minor
      - Trip sweeps run coarse then fine, benches save only what they read,
-       the search transients run at a 2 ns step and ngspice's default
-       tolerance with the noise held for 4 ns, and ``channel`` releases
-       reset at 3 us.
-     - CI time in the README; design note on the benches' run time.
+       the search transients run at a 1 ns step (``calibrate`` at
+       reltol=1e-4, the others at ngspice's default tolerance) with the
+       noise held for 4 ns, the delay and model steps are capped at 0.5 ns,
+       and ``channel`` releases reset at 3 us. The fresh-clone CI took
+       43 min 5 s, green but over its 30 minute aim, which stays open.
+     - CI time in the README; design notes on the benches' run time and
+       on the search transient's time step.
    * - R4.9
      - The planted gain-load fault keeps a false comment.
      - minor

@@ -68,45 +68,47 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 ## 2 Results
 
 The figures below come from `signoff run signoff/tekcmp.toml` in a fresh-clone
-run of `.ci/run` on 2026-12-25 (commit e8c9547, SIGNOFF PASS for this
+run of `.ci/run` on 2026-12-26 (commit 3dec0dd, SIGNOFF PASS for this
 configuration and SIGNOFF OPEN for the core's own, whose open rows are the
-rule script's), with the core extracted from
-its drawn layout and the trim DAC, calibration switch and gain stage
-schematic. Offsets under mismatch use 20 fixed-seed samples at each corner,
-and `calibrate` injects the channel's input noise during calibration. The
-datasheet (`doc/datasheet.rst`) gives the same figures with the main curves,
-the model's parameters and the pins.
+rule script's), with the core extracted from its drawn layout and the trim
+DAC, calibration switch and gain stage schematic. Offsets under mismatch use
+20 fixed-seed samples at each corner, and `calibrate` injects the channel's
+input noise during calibration. The datasheet (`doc/datasheet.rst`) gives the
+same figures with the main curves, the model's parameters and the pins.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Wrong decisions after calibration | 0 | 0 | 0 | 0 | `channel` |
-| Calibration cycles | at most 40 | 33 | 33 | 33 | `channel` |
-| Supply power while comparing | at most 400 uW | 186.7 uW | | | `channel` |
-| Residual offset, worst of 20 samples | at most 200 nA | 131.0 nA | 103.1 nA | 135.3 nA | `calibrate` |
-| Untrimmed offset, shunt and its compensation included | reported | -1998 to 1365 nA over all 60 samples | | | `calibrate` |
-| Untrimmed offset, mean plus and minus 3 sigma | within 3544 nA | -1967 to 2048 nA | -1589 to 2234 nA | -2504 to 1712 nA | `calibrate` |
-| Converge low and high, residual | at most 200 nA | at most 3.8 nA, codes 1 and 62 at every corner | | | `converge` |
-| Trim step | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.2 nA | `converge` |
-| Drift from 27 C to 0 C and 100 C, worst of 10 samples | at most 1 uA | 0.41 uA | | | `drift` |
-| Shunt's share of the drift | reported | -0.18 uA | | | `drift` |
-| Delay, 0.8 uA past the trip, worst edge | at most 10 ns | 7.19 ns | 8.83 ns | 6.85 ns | `delay` |
-| DC input resistance | at most 10 kohm | 1.48 kohm | 2.38 kohm | 1.64 kohm | `rin` |
-| Nominal offset at code 32, shunt counted | within 500 nA | 31.8 nA | 326.7 nA | -378.4 nA | `rin` |
-| `vcn` below `vdd` | at least 0.2 V | 0.443 V | 0.205 V | 0.716 V | `rin` |
-| Saturation margin of the matched devices | at least 0 V | 19.9 mV | 31.9 mV | 3.1 mV | `saturation` (DC, schematic devices) |
-| Replica loop overshoot | at most 10 % | 0.004 % | 0.010 % | 0.057 % | `replica_loop` |
-| DAC sink and feed loop overshoot | at most 10 % | under 1 % | under 1 % | under 1 % | `dac_loop` (schematic) |
-| DAC fixed sink error | at most 0.25 LSB | 0.006 LSB | 0.0004 LSB | 0.098 LSB | `dac_loop` (schematic) |
-| Input-referred noise, estimate from `.noise` | reported | 70.8 nA | 61.5 nA | 81.7 nA | `noise` |
-| Model against transistors, 1 uA step delay | at most 25 % | 1.7 % | 4.9 % | 0.1 % | `model` |
-| Trim step taken by the model, codes 16 and 48 | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.2 nA | `model` |
-| FSM bench around the model, failed checks | 0 | 0 | | | `fsm`, Icarus |
-| FSM outputs unknown after reset | 0 | 0 | | | `fsm`, Icarus |
-| FSM routed, detailed-route violations | 0 | 0 | | | `flow`, ORFS |
-| FSM setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 35.91 ns | | | `flow`, routed parasitics |
-| FSM hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.130 ns | | | `flow`, routed parasitics |
-| Routed FSM netlist around the model, failed checks | 0 | 0 | | | `flow`, kit cell models without timing |
-| Core area | reported | 18404 um2 | | | layout |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | Bench |
+|---|---|---|---|---|---|---|
+| Wrong decisions after calibration | 0 | 0 | 0 | 0 | 0 | `channel` |
+| Calibration cycles | at most 40 | 33 | 33 | 33 | 33 | `channel` |
+| Supply power while comparing | at most 400 uW | 283.0 uW | | | | `channel` |
+| Residual after a real power-up | at most 200 nA | 35.3 nA | 48.9 nA | 2.9 nA | 46.8 nA | `channel` |
+| Bias and trim DAC settled after the supply ramp | at most 4 us | 1.58 us | 1.74 us | 1.35 us | 1.93 us | `startup` |
+| Residual offset, worst of 20 samples | at most 200 nA | 127.4 nA | 133.6 nA | 167.0 nA | 156.3 nA | `calibrate` |
+| Untrimmed offset, shunt and its compensation included | reported | -1756 to 1620 nA | -1258 to 1743 nA | -2658 to 1681 nA | -1404 to 1343 nA | `calibrate` |
+| Untrimmed offset, mean plus and minus 3 sigma | within 3544 nA | -2404 to 3021 nA | -1846 to 2919 nA | -3437 to 3343 nA | -1927 to 2569 nA | `calibrate` |
+| Converge low and high, residual | at most 200 nA | 2.1, 1.5 nA | 0.9, 0.8 nA | 3.7, 2.8 nA | 2.1, 1.3 nA | `converge` |
+| Converge low and high, codes | at most 3, at least 60 | 1, 62 | 1, 62 | 1, 62 | 1, 62 | `converge` |
+| Trim step | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.5 nA | 124.4 nA | `converge` |
+| Drift from 27 C to 0 C and 100 C, worst of 10 samples | at most 1 uA | 0.41 uA | | | | `drift` |
+| Shunt's share of the drift, 10 samples | reported | -0.18 to 0.06 uA | | | | `drift` |
+| Delay, 0.8 uA past the trip, worst edge | at most 10 ns | 5.80 ns | 6.80 ns | 5.68 ns | 8.12 ns | `delay` |
+| DC input resistance | at most 10 kohm | 1.37 kohm | 1.29 kohm | 1.63 kohm | 1.72 kohm | `rin` |
+| Nominal offset at code 32, shunt counted | within 500 nA | 96.5 nA | 369.9 nA | -320.9 nA | 140.7 nA | `rin` |
+| `vcn` below `vdd` | at least 0.2 V | 0.443 V | 0.205 V | 0.716 V | 0.285 V | `rin` |
+| Saturation margin of the matched devices | at least 0 V | 19.9 mV | 31.9 mV | 3.2 mV | 22.7 mV | `saturation` (DC, schematic devices) |
+| Replica loop overshoot | at most 10 % | 0.000 % | 0.005 % | 0.061 % | 0.066 % | `replica_loop` |
+| DAC sink and feed loop overshoot | at most 10 % | 0.02, 0.63 % | 0.03, 0.64 % | 0.01, 0.96 % | 0.01, 0.93 % | `dac_loop` (schematic) |
+| DAC fixed sink error | at most 0.25 LSB | 0.009 LSB | 0.001 LSB | 0.161 LSB | 0.014 LSB | `dac_loop` (schematic) |
+| Input-referred noise, estimate from `.noise` | reported | 102.8 nA | 86.2 nA | 128.6 nA | 89.9 nA | `noise` |
+| Model against transistors, 1 uA step delay | at most 25 % | 1.9 % | 0.2 % | 2.4 % | 1.2 % | `model` |
+| Trim step taken by the model, codes 16 and 48 | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.5 nA | 124.4 nA | `model` |
+| FSM bench around the model, failed checks | 0 | 0 | | | | `fsm`, Icarus |
+| FSM outputs unknown after reset | 0 | 0 | | | | `fsm`, Icarus |
+| FSM routed, detailed-route violations | 0 | 0 | | | | `flow`, ORFS |
+| FSM setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 35.91 ns | | | | `flow`, routed parasitics |
+| FSM hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.130 ns | | | | `flow`, routed parasitics |
+| Routed FSM netlist around the model, failed checks | 0 | 0 | | | | `flow`, kit cell models without timing |
+| Core area | reported | 19427 um2 | | | | layout |
 
 The drawn core passes the kit's DRC and LVS (`signoff run signoff/tekcmp_core.toml`),
 and its input resistance alone, with `b` loaded by the gain stage, is the row
@@ -122,7 +124,8 @@ crossings in `doc/crossings.rst`, and the review findings with their fixes in
 ## 3 Use
 
 The channel bench at the typical corner (power-up, calibration with the FSM
-in co-simulation, then 19 decisions) is the main job:
+in co-simulation, 19 decisions, then a trip sweep at the settled code) is the
+main job:
 
     make channel
 
@@ -134,8 +137,12 @@ and the FSM's flow:
 
     make test
 
+A whole `.ci/run` from a fresh clone took 43 min 5 s on 8 cores (run of
+2026-12-26 named in section 2), against an aim of 30 minutes, which stays
+open in `signoff/pending`.
+
 `rst_n` must stay low for 3 us after the supply starts to ramp. The bias
-and the trim DAC settle within @SU_MAX@ after a 200 ns ramp at every corner
+and the trim DAC settle within 1.93 us after a 200 ns ramp at every corner
 (`vcg` within 0.2 mV, the DAC within half an LSB, `startup` bench, extracted
 core), so the release keeps at least 50 % margin. The `channel` bench
 releases `rst_n` there.
