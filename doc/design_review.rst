@@ -328,8 +328,14 @@ README, on the extracted core, unless the row names another run.
    * - R4.6
      - ``dac_loop`` holds ``in`` at 0.38 V at every corner.
      - minor
-     - It runs at 0.22 V and at 0.38 V and prints the worse figure.
-     - ``dac_sink_loop``, ``dac_feed_loop``, ``dac_sink_error``.
+     - A copy of M1 at the 20 uA that M1 carries at the trip sets the
+       level of ``in`` behind the bench's 3 kohm source, so each corner
+       runs at its own level (about 0.36 V at ``ss_cold`` and 0.23 V at
+       ``ff_hot``). A fixed 0.22 V run failed the sink error at
+       ``ss_cold`` at a level the channel never has there (design note on
+       the DAC loop bench's input level).
+     - ``dac_sink_loop``, ``dac_feed_loop``, ``dac_sink_error`` at every
+       corner.
    * - R4.7
      - ``calibrate`` and ``saturation`` find their operating point only by
        ngspice's transient fallback.
