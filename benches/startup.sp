@@ -21,51 +21,92 @@ rsh     in 0 200k
 csh     in 0 100f
 
 .control
-save v(xdut.xcore.vcg)
-+ @n.xdut.xdac.xmsi0.nsg13_lv_nmos[ids] @n.xdut.xdac.xmsi1.nsg13_lv_nmos[ids]
-+ @n.xdut.xdac.xmsi2.nsg13_lv_nmos[ids] @n.xdut.xdac.xmsi3.nsg13_lv_nmos[ids]
-+ @n.xdut.xdac.xmsi4.nsg13_lv_nmos[ids] @n.xdut.xdac.xmsi5.nsg13_lv_nmos[ids]
-+ @n.xdut.xdac.xmnfc.nsg13_lv_nmos[ids] @n.xdut.xdac.xmnhs.nsg13_lv_nmos[ids]
-tran 1n 5u
+* -----------------------------------------------------------------------------
+* Fast and slow supply ramps
+* -----------------------------------------------------------------------------
 
-* DAC output current into in
-* ids is the channel current in the direction in which the device conducts.
-* The bit switches carry current from their units into in, and the fixed and
-* round sinks carry it out.
-let ibits = @n.xdut.xdac.xmsi0.nsg13_lv_nmos[ids] + @n.xdut.xdac.xmsi1.nsg13_lv_nmos[ids]
-+ + @n.xdut.xdac.xmsi2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xmsi3.nsg13_lv_nmos[ids]
-+ + @n.xdut.xdac.xmsi4.nsg13_lv_nmos[ids] + @n.xdut.xdac.xmsi5.nsg13_lv_nmos[ids]
-let idac = ibits - @n.xdut.xdac.xmnfc.nsg13_lv_nmos[ids] - @n.xdut.xdac.xmnhs.nsg13_lv_nmos[ids]
-
-* final values
-* A failed meas keeps the value set here, which marks the run invalid.
-let vcg_final = -1
-let idac_final = -1
-let t_vcg = -1
-let t_dac = -1
-meas tran vcg_final  avg v(xdut.xcore.vcg) from=4.5u to=5u
-meas tran idac_final avg idac              from=4.5u to=5u
-
-* last exit from the band
-let vcg_error_mv = 1e3 * abs(v(xdut.xcore.vcg) - vcg_final)
-let dac_error_na = 1e9 * abs(idac - idac_final)
-meas tran t_vcg when vcg_error_mv=0.2  fall=last to=4.5u
-meas tran t_dac when dac_error_na=62.5 fall=last to=4.5u
-
-* A settling time close to the final window has no settled value to be
-* judged against, so it prints nothing.
-if (vcg_final gt 0) & (idac_final gt 0) & (t_vcg gt 0) & (t_dac gt 0) & (t_vcg lt 4.2u) & (t_dac lt 4.2u)
-  let vcg_settle_us = 1e6 * t_vcg
-  let dac_settle_us = 1e6 * t_dac
-  let settle_us = vcg_settle_us
-  if dac_settle_us gt settle_us
-    let settle_us = dac_settle_us
+* Settling is timed from the supply's crossing of 1.08 V, the bottom of its
+* range, which at the 1.08 V corners is the end of the ramp. The slow ramp
+* runs with a 5 ns longest step, because nothing on it moves faster than the
+* bias loops.
+foreach slow 0 1
+  if $slow = 1
+    alterparam t_ramp = 20u
+    reset
+    let t_end = 25u
+    set step = 5n
+  else
+    let t_end = 5.2u
+    set step = 1n
   end
-  let vcg_final_v = vcg_final
-  let idac_final_na = 1e9 * idac_final
-  print settle_us vcg_settle_us dac_settle_us vcg_final_v idac_final_na
-else
-  echo "Error: bias or DAC not settled within the run"
+
+  * A reset drops the saved device quantities, so each pass saves them again.
+  save v(vdd) v(xdut.xcore.vcg)
+  + @n.xdut.xdac.xmsi0.nsg13_lv_nmos[ids] @n.xdut.xdac.xmsi1.nsg13_lv_nmos[ids]
+  + @n.xdut.xdac.xmsi2.nsg13_lv_nmos[ids] @n.xdut.xdac.xmsi3.nsg13_lv_nmos[ids]
+  + @n.xdut.xdac.xmsi4.nsg13_lv_nmos[ids] @n.xdut.xdac.xmsi5.nsg13_lv_nmos[ids]
+  + @n.xdut.xdac.xmnfc.nsg13_lv_nmos[ids] @n.xdut.xdac.xmnhs.nsg13_lv_nmos[ids]
+  tran $step $&t_end
+  let t_final = t_end - 0.5u
+
+  * DAC output current into in
+  * ids is the channel current in the direction in which the device conducts.
+  * The bit switches carry current from their units into in, and the fixed and
+  * round sinks carry it out.
+  let ibits = @n.xdut.xdac.xmsi0.nsg13_lv_nmos[ids] + @n.xdut.xdac.xmsi1.nsg13_lv_nmos[ids]
+  + + @n.xdut.xdac.xmsi2.nsg13_lv_nmos[ids] + @n.xdut.xdac.xmsi3.nsg13_lv_nmos[ids]
+  + + @n.xdut.xdac.xmsi4.nsg13_lv_nmos[ids] + @n.xdut.xdac.xmsi5.nsg13_lv_nmos[ids]
+  let idac = ibits - @n.xdut.xdac.xmnfc.nsg13_lv_nmos[ids] - @n.xdut.xdac.xmnhs.nsg13_lv_nmos[ids]
+
+  * supply crossing and final values
+  * A failed meas keeps the value set here, which marks the run invalid.
+  let t_supply = -1
+  let vcg_final = -1
+  let idac_final = -1
+  let t_vcg = -1
+  let t_dac = -1
+  meas tran t_supply   when v(vdd)=1.08 rise=1
+  meas tran vcg_final  avg v(xdut.xcore.vcg) from=$&t_final to=$&t_end
+  meas tran idac_final avg idac              from=$&t_final to=$&t_end
+
+  * last exit from the band
+  let vcg_error_mv = 1e3 * abs(v(xdut.xcore.vcg) - vcg_final)
+  let dac_error_na = 1e9 * abs(idac - idac_final)
+  meas tran t_vcg when vcg_error_mv=0.2  fall=last to=$&t_final
+  meas tran t_dac when dac_error_na=62.5 fall=last to=$&t_final
+
+  * A settling time close to the final window has no settled value to be
+  * judged against, so it prints nothing. On a slow ramp the bias can settle
+  * before the supply reaches 1.08 V, which counts as no time after it.
+  let t_limit = t_final - 0.3u
+  if (t_supply gt 0) & (vcg_final gt 0) & (idac_final gt 0) & (t_vcg gt 0) & (t_dac gt 0) & (t_vcg lt t_limit) & (t_dac lt t_limit)
+    let t_settled = t_vcg
+    if t_dac gt t_settled
+      let t_settled = t_dac
+    end
+    let settle_us = 0
+    if t_settled gt t_supply
+      let settle_us = 1e6 * (t_settled - t_supply)
+    end
+    let supply_us = 1e6 * t_supply
+    let vcg_exit_us = 1e6 * t_vcg
+    let dac_exit_us = 1e6 * t_dac
+    let vcg_final_v = vcg_final
+    let idac_final_na = 1e9 * idac_final
+    if $slow = 1
+      let slow_settle_us = settle_us
+      let slow_supply_us = supply_us
+      let slow_vcg_exit_us = vcg_exit_us
+      let slow_dac_exit_us = dac_exit_us
+      let slow_vcg_final_v = vcg_final_v
+      let slow_idac_final_na = idac_final_na
+      print slow_settle_us slow_supply_us slow_vcg_exit_us slow_dac_exit_us slow_vcg_final_v slow_idac_final_na
+    else
+      print settle_us supply_us vcg_exit_us dac_exit_us vcg_final_v idac_final_na
+    end
+  else
+    echo "Error: bias or DAC not settled within the run of ramp $slow"
+  end
 end
 .endc
 .end

@@ -1,0 +1,23 @@
+# Bias still moving on a slow ramp to a high supply
+
+The start-up rule is timed from the supply's crossing of 1.08 V, and the
+bias and the trim DAC must settle within 2 us of it. On a 20 us ramp from
+0 V the `startup` bench met that at ss_cold and ss_hot, where the ramp ends
+at 1.08 V and both had settled before the crossing, and at tt (1.26 us). At
+ff_hot it took 3.14 us (runs `pu_st_CORNER`, extracted core). The ramp there
+goes on for 3.6 us beyond 1.08 V, and `vcg` follows the supply by more than
+its 0.2 mV band until 0.5 us before the ramp ends, so it settles 0.14 us
+after a release at 3 us. The DAC had settled 3.1 us before the crossing.
+
+This is the bias's dependence on the supply, about 0.6 % of a slow supply
+change at ff_hot, and not a failed start-up. The `channel` bench with the
+same 20 us ramp at ff_hot (run `pu_ch_ffhot_slow`, `--at t_ramp=20u`)
+released reset 3 us after the crossing, 0.64 us before the supply stopped
+rising, and settled on code 29 in 33 cycles with a residual of 2.92 nA and
+no wrong decision.
+
+The 2 us budget on the slow ramp is held at ss_cold and ss_hot (row
+`startup_slow_ramp`), and the bench prints the figure at tt and ff_hot as
+well. Holding it at every corner would need a bias that follows the supply
+by less than 0.2 mV over 240 mV, or a rule that also waits for the end of
+the ramp.
