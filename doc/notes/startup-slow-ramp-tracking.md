@@ -21,3 +21,9 @@ The 2 us budget on the slow ramp is held at ss_cold and ss_hot (row
 well. Holding it at every corner would need a bias that follows the supply
 by less than 0.2 mV over 240 mV, or a rule that also waits for the end of
 the ramp.
+
+The slow ramp runs with a 5 ns longest step. A 1 ns step gave the same
+figures at tt (1.2605 us, `vcg` leaving its band at 19.261 us and the DAC at
+15.337 us) and took the `startup` run 3 min 14 s against 1 min 12 s (scratch
+copy of the bench, run `old_st_tt_1n`). The slow ramp adds about 30 s to
+each `startup` run, which took 38 s at tt before.
