@@ -50,10 +50,59 @@ vcol    col_src in 0
 rsh     in 0 200k
 csh     in 0 100f
 
+* -----------------------------------------------------------------------------
+* Supply current probes
+* -----------------------------------------------------------------------------
+
+* The extracted core has no blocks inside, so its supply current is what the
+* other blocks leave of the channel's. core_blocks=1 splits the core too, and
+* runs only on the schematic core.
+.param core_blocks = 0
+.csparam core_blocks = {core_blocks}
+
 .control
 save v(clk) v(half) v(rst_n) v(dout) v(cmp) v(pattern) v(ith) v(ical) v(vdd)
 + v(fsm_done) v(fsm_col_en) v(fsm_code5) v(fsm_code4) v(fsm_code3) v(fsm_code2)
 + v(fsm_code1) v(fsm_code0) i(vith) i(vical) i(vibias) i(vdd) i(vcol)
+
+* PMOS devices with their source on vdd, each block's whole supply current
+* A device that a block gains on vdd must be listed here as well, or its
+* current is counted as the core's. unaccounted_ua of a core_blocks=1 run
+* shows one that is missing.
+set calsw_devices  = ( xcalsw.xmip )
+set gain_devices   = ( xgain.xp1 xgain.xp1b xgain.xp1ra xgain.xp1rb xgain.xp1rc xgain.xp1rd
++ xgain.xpci xgain.xp1p xgain.xp2a xgain.xp2b xgain.xp3 xgain.xp4 )
+set dac_devices    = ( xdac.xmip0 xdac.xmip1 xdac.xmip2 xdac.xmip3 xdac.xmip4 xdac.xmip5
++ xdac.xmipr xdac.xmks xdac.xmppl xdac.xmds xdac.xmdip xdac.xmpcd xdac.xua0.xms xdac.xua1.xms )
+foreach bit 0 1 2 3 4 5
+  let units = 2^$bit
+  let unit = 0
+  while unit lt units
+    set dac_devices = ( $dac_devices xdac.xu{$bit}_{$&unit}.xms )
+    let unit = unit + 1
+  end
+end
+foreach diode 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set dac_devices = ( $dac_devices xdac.xur{$diode}.xms )
+end
+set ff_devices     = ( xff.xp0 xff.xp1 xff.xp2 xff.xp3 xff.xp5 xff.xp7 xff.xp8 xff.xp10
++ xff.xp12 xff.xp13 xff.xp14 xff.xp15 )
+set buffer_devices = ( )
+foreach buffer xbcal xbrnd xbc0 xbc1 xbc2 xbc3 xbc4 xbc5
+  set buffer_devices = ( $buffer_devices {$buffer}.xp0 {$buffer}.xp1 )
+end
+set cgc_devices     = ( xcore.xcgc.xm3 )
+set biasgen_devices = ( xcore.xbias.xmpr xcore.xbias.xm3r xcore.xbias.xpt xcore.xbias.xmoc
++ xcore.xbias.xmod xcore.xbias.xmoe xcore.xbias.xmof xcore.xbias.xmsr xcore.xbias.xmsip
++ xcore.xbias.xmsp xcore.xbias.xmpvn xcore.xbias.xmpvc xcore.xbias.xmpn )
+foreach device $calsw_devices $gain_devices $dac_devices $ff_devices $buffer_devices
+  save @n.xdut.{$device}.nsg13_lv_pmos[ids]
+end
+if core_blocks = 1
+  foreach device $cgc_devices $biasgen_devices
+    save @n.xdut.{$device}.nsg13_lv_pmos[ids]
+  end
+end
 
 * -----------------------------------------------------------------------------
 * Power-up, calibration and decisions
@@ -88,10 +137,78 @@ meas tran v_ith  find v(ith)  at=$&t_read
 meas tran v_ical find v(ical) at=$&t_read
 
 * power while comparing, bench currents included
+* A transient that stopped early still averages what it ran, so the power
+* and the block currents print only from a whole run.
+let run_end = time[length(time) - 1]
+let whole_run = run_end gt (t_stop - 1n)
 let supply = v(vdd) * (i(vith) + i(vical) + i(vibias) - i(vdd))
 meas tran power avg supply from=$&t_pattern to=$&t_stop
 let power_uw = power * 1e6
-print power_uw v_ith v_ical
+if whole_run
+  print power_uw v_ith v_ical
+else
+  echo "Error: the transient stopped at $&run_end s"
+end
+
+* supply current of each block over the same window
+* The threshold mirror has no device on vdd, and the bench currents (ith, ical
+* and ibias) are given apart.
+meas tran supply_avg avg i(vdd) from=$&t_pattern to=$&t_stop
+let inputs = i(vith) + i(vical) + i(vibias)
+meas tran inputs_avg avg inputs from=$&t_pattern to=$&t_stop
+let calsw_sum = 0
+foreach device $calsw_devices
+  let calsw_sum = calsw_sum + @n.xdut.{$device}.nsg13_lv_pmos[ids]
+end
+let gain_sum = 0
+foreach device $gain_devices
+  let gain_sum = gain_sum + @n.xdut.{$device}.nsg13_lv_pmos[ids]
+end
+let dac_sum = 0
+foreach device $dac_devices
+  let dac_sum = dac_sum + @n.xdut.{$device}.nsg13_lv_pmos[ids]
+end
+let ff_sum = 0
+foreach device $ff_devices
+  let ff_sum = ff_sum + @n.xdut.{$device}.nsg13_lv_pmos[ids]
+end
+let buffer_sum = 0
+foreach device $buffer_devices
+  let buffer_sum = buffer_sum + @n.xdut.{$device}.nsg13_lv_pmos[ids]
+end
+meas tran calsw_avg  avg calsw_sum  from=$&t_pattern to=$&t_stop
+meas tran gain_avg   avg gain_sum   from=$&t_pattern to=$&t_stop
+meas tran dac_avg    avg dac_sum    from=$&t_pattern to=$&t_stop
+meas tran ff_avg     avg ff_sum     from=$&t_pattern to=$&t_stop
+meas tran buffer_avg avg buffer_sum from=$&t_pattern to=$&t_stop
+let supply_ua  = -1e6 * supply_avg
+let inputs_ua  = 1e6 * inputs_avg
+let calsw_ua   = 1e6 * calsw_avg
+let gain_ua    = 1e6 * gain_avg
+let dac_ua     = 1e6 * dac_avg
+let ff_ua      = 1e6 * ff_avg
+let buffers_ua = 1e6 * buffer_avg
+let core_ua    = supply_ua - calsw_ua - gain_ua - dac_ua - ff_ua - buffers_ua
+if whole_run
+  print supply_ua core_ua calsw_ua dac_ua gain_ua ff_ua buffers_ua inputs_ua
+end
+
+if whole_run & (core_blocks = 1)
+  let cgc_sum = 0
+  foreach device $cgc_devices
+    let cgc_sum = cgc_sum + @n.xdut.{$device}.nsg13_lv_pmos[ids]
+  end
+  let biasgen_sum = 0
+  foreach device $biasgen_devices
+    let biasgen_sum = biasgen_sum + @n.xdut.{$device}.nsg13_lv_pmos[ids]
+  end
+  meas tran cgc_avg     avg cgc_sum     from=$&t_pattern to=$&t_stop
+  meas tran biasgen_avg avg biasgen_sum from=$&t_pattern to=$&t_stop
+  let cgc_ua         = 1e6 * cgc_avg
+  let biasgen_ua     = 1e6 * biasgen_avg
+  let unaccounted_ua = core_ua - cgc_ua - biasgen_ua
+  print cgc_ua biasgen_ua unaccounted_ua
+end
 
 if $done_ok = 1
   let cal_cycles = floor((t_done - t_first) / 50n + 0.5) + 1

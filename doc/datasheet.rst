@@ -220,6 +220,46 @@ ideal resistor of the same value, every corner). In the ``calibrate`` and
 transient fallback, which signoff notes, so a node there may have been
 unsettled at the start of that run.
 
+The supply current of each block while comparing is listed below. Each
+figure is the mean over the decision window of the ``channel`` bench (the
+16 steps about the threshold and the 0 and 20 uA slots, clock running),
+the same window as the power row, on the nominal sample (``signoff sim``
+runs on 2026-12-26). A schematic block's current is the sum of the channel
+currents of its PMOS devices with their source on ``vdd``. The extracted
+core has no blocks inside, so its current is what the other blocks leave of
+the channel's supply current. The core's three blocks are split in a run on
+the schematic core (``signoff sim`` with ``--schematic --at
+core_blocks=1``), where the blocks add up to the measured supply current
+within 0.13 uA. The fast cold corner is the
+crossing ``ff_cold_hv`` (fast MOS, 1.32 V, 0 C, best-case resistors and
+capacitors) of the record of the corner crossings. The schematic run there
+stopped with a time step too small during the decisions, so the core's
+split is missing at that corner (design note on the time step of the
+channel bench at ff_cold_hv).
+
+===================================  ============  ============  ======================================
+Block                                tt            ff_cold_hv    Run
+===================================  ============  ============  ======================================
+Core, extracted                      72.9 uA       80.3 uA       ``channel``, extracted core
+Comparator stage (M3)                20.1 uA       stopped       ``channel``, schematic core
+Threshold mirror                     0             0             no device on ``vdd``
+Bias generator                       52.9 uA       stopped       ``channel``, schematic core
+Calibration switch                   0.08 nA       0.46 nA       ``channel``, extracted core
+Trim DAC                             12.6 uA       12.7 uA       ``channel``, extracted core
+Gain stage                           119.7 uA      184.7 uA      ``channel``, extracted core
+Flip-flop ``sg13g2_dfrbpq_1``        0.52 uA       0.58 uA       ``channel``, extracted core
+Input buffers, eight                 0.8 nA        3.0 nA        ``channel``, extracted core
+Channel supply current               205.8 uA      278.2 uA      ``channel``, extracted core
+``ith``, ``ical`` and ``ibias``      30.0 uA       30.0 uA       bench currents
+Supply power, bench currents in      283.0 uW      406.9 uW      ``channel``, extracted core
+===================================  ============  ============  ======================================
+
+The gain stage draws most of the supply current, because its ratioed stages
+and their replicas hold their PMOS loads on at all times. ``ical`` flows
+into the calibration switch's dump diode while the channel compares, and
+``ith`` and ``ibias`` into the threshold mirror and the bias generator. The
+power row counts them at the supply voltage.
+
 6 Typical curves
 ================
 
