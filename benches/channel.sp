@@ -16,13 +16,13 @@ channel: power-up, calibration, decisions and residual of the whole channel
 * Reset release
 * -----------------------------------------------------------------------------
 
-* Reset is released 3 us after the supply reaches 1.08 V, which the datasheet
-* states. The ramp starts from 0 V, so the supply reaches 1.08 V after
-* t_ramp x 1.08 / vdd.
+* Reset is released 3 us after the supply reaches 1.08 V, and not before the
+* ramp has ended, which the datasheet states. The ramp starts from 0 V, so
+* the supply reaches 1.08 V after t_ramp x 1.08 / vdd.
 * Every later time of the bench is taken from t_release, and the clock keeps
 * its first edge 40 ns after the release.
 .param t_supply  = {t_ramp * 1.08 / vdd}
-.param t_release = {t_supply + 3000n}
+.param t_release = {max(t_supply + 3000n, t_ramp)}
 .csparam t_release = {t_release}
 .param clk_delay = {t_release + 40n - 50n * floor((t_release + 40n) / 50n)}
 vrst    rst_src 0 pwl(0 0 {t_release} 0 {t_release + 0.2n} {vdd})

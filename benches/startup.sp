@@ -25,8 +25,11 @@ csh     in 0 100f
 * Fast and slow supply ramps
 * -----------------------------------------------------------------------------
 
-* Settling is timed from the supply's crossing of 1.08 V, the bottom of its
-* range, which at the 1.08 V corners is the end of the ramp. The slow ramp
+* Reset may be released 3 us after the supply reaches 1.08 V, and not before
+* its ramp has ended. The fast ramp's settling is timed from the crossing of
+* 1.08 V, which lies within 36 ns of the ramp's end. On the slow ramp the
+* supply still rises for up to 3.6 us after the crossing, and the bias
+* follows it, so its settling is timed from the later of the two. The slow ramp
 * runs with a 5 ns longest step, because nothing on it moves faster than the
 * bias loops.
 foreach slow 0 1
@@ -61,11 +64,15 @@ foreach slow 0 1
   * supply crossing and final values
   * A failed meas keeps the value set here, which marks the run invalid.
   let t_supply = -1
+  let t_top = -1
   let vcg_final = -1
   let idac_final = -1
   let t_vcg = -1
   let t_dac = -1
   meas tran t_supply   when v(vdd)=1.08 rise=1
+  meas tran vdd_final  avg v(vdd) from=$&t_final to=$&t_end
+  let top_level = vdd_final - 1e-4
+  meas tran t_top      when v(vdd)=$&top_level rise=1
   meas tran vcg_final  avg v(xdut.xcore.vcg) from=$&t_final to=$&t_end
   meas tran idac_final avg idac              from=$&t_final to=$&t_end
 
@@ -76,19 +83,26 @@ foreach slow 0 1
   meas tran t_dac when dac_error_na=62.5 fall=last to=$&t_final
 
   * A settling time close to the final window has no settled value to be
-  * judged against, so it prints nothing. On a slow ramp the bias can settle
-  * before the supply reaches 1.08 V, which counts as no time after it.
+  * judged against, so it prints nothing. The bias can settle before the
+  * time it is judged from, which counts as no time after it.
   let t_limit = t_final - 0.3u
-  if (t_supply gt 0) & (vcg_final gt 0) & (idac_final gt 0) & (t_vcg gt 0) & (t_dac gt 0) & (t_vcg lt t_limit) & (t_dac lt t_limit)
+  if (t_supply gt 0) & (t_top gt 0) & (vcg_final gt 0) & (idac_final gt 0) & (t_vcg gt 0) & (t_dac gt 0) & (t_vcg lt t_limit) & (t_dac lt t_limit)
+    let t_valid = t_supply
+    if $slow = 1
+      if t_top gt t_supply
+        let t_valid = t_top
+      end
+    end
     let t_settled = t_vcg
     if t_dac gt t_settled
       let t_settled = t_dac
     end
     let settle_us = 0
-    if t_settled gt t_supply
-      let settle_us = 1e6 * (t_settled - t_supply)
+    if t_settled gt t_valid
+      let settle_us = 1e6 * (t_settled - t_valid)
     end
     let supply_us = 1e6 * t_supply
+    let top_us = 1e6 * t_top
     let vcg_exit_us = 1e6 * t_vcg
     let dac_exit_us = 1e6 * t_dac
     let vcg_final_v = vcg_final
@@ -96,13 +110,14 @@ foreach slow 0 1
     if $slow = 1
       let slow_settle_us = settle_us
       let slow_supply_us = supply_us
+      let slow_top_us = top_us
       let slow_vcg_exit_us = vcg_exit_us
       let slow_dac_exit_us = dac_exit_us
       let slow_vcg_final_v = vcg_final_v
       let slow_idac_final_na = idac_final_na
-      print slow_settle_us slow_supply_us slow_vcg_exit_us slow_dac_exit_us slow_vcg_final_v slow_idac_final_na
+      print slow_settle_us slow_supply_us slow_top_us slow_vcg_exit_us slow_dac_exit_us slow_vcg_final_v slow_idac_final_na
     else
-      print settle_us supply_us vcg_exit_us dac_exit_us vcg_final_v idac_final_na
+      print settle_us supply_us top_us vcg_exit_us dac_exit_us vcg_final_v idac_final_na
     end
   else
     echo "Error: bias or DAC not settled within the run of ramp $slow"

@@ -108,39 +108,36 @@ The bias generator is self-biased from ``ibias``. A start-up boost charges
 the 5 pF compensation on ``vcg`` directly while the replica carries less
 than about 80 % of its current, and a pull-down brings the trim DAC's unit
 gates to their level. ``rst_n`` must stay low until 3 us after the supply
-has reached 1.08 V, with ``ibias`` present. The bias and the trim DAC must
-settle within 2 us of that moment at every corner, so the release keeps
-50 % margin.
+has reached 1.08 V, with ``ibias`` present, and until the supply has ended
+its ramp. The bias and the trim DAC settle within 2 us of that moment at
+every corner, so the release keeps 50 % margin.
 
-The settling is timed from the supply's crossing of 1.08 V to the later of
-``vcg`` within 0.2 mV of its final value and the trim DAC's output within
-half an LSB. At the 1.08 V corners the crossing is the end of the ramp. The
-results for a 200 ns and a 20 us ramp from 0 V are listed below (``startup``
-bench, extracted core, nominal sample, ``signoff sim`` runs at each corner
-on 2026-12-26). A time of 0 means that both had settled before
-the supply reached 1.08 V.
+The settling runs to the later of ``vcg`` within 0.2 mV of its final value
+and the trim DAC's output within half an LSB. For a 200 ns ramp it is timed
+from the supply's crossing of 1.08 V, which lies within 36 ns of the ramp's
+end. On a 20 us ramp from 0 V to 1.2 V or 1.32 V the supply still rises for
+2 to 3.6 us after the crossing, and ``vcg`` follows it by more than 0.2 mV
+until about 0.5 us before the ramp ends, so the settling is timed from the
+later of the crossing and the end of the ramp. The results are listed
+below (``startup`` bench, extracted core, nominal sample, ``signoff sim``
+runs at each corner on 2026-12-26). A time of 0 means that both had settled
+before that moment.
 
 ==========  ===========  ===========
 Corner      200 ns ramp  20 us ramp
 ==========  ===========  ===========
-tt          1.40 us      1.26 us
+tt          1.40 us      0
 ss_cold     1.54 us      0
-ff_hot      1.18 us      3.14 us
+ff_hot      1.18 us      0
 ss_hot      1.73 us      0
 ==========  ===========  ===========
 
-Above 1.08 V, ``vcg`` follows the supply by more than 0.2 mV until shortly
-before the ramp ends. The 20 us ramp ends 2 us after the crossing at tt and
-3.6 us after it at ff_hot, where ``vcg`` settles 0.5 us before the end of
-the ramp and 0.14 us after a release at 3 us. The 2 us budget on the slow
-ramp is therefore held at ss_cold and ss_hot, where the ramp ends at
-1.08 V (row ``startup_slow_ramp``).
-
 The ``channel`` bench with the 20 us ramp (``--at t_ramp=20u``, extracted
-core, nominal sample) released ``rst_n`` 3 us after the crossing and
-calibrated in 33 cycles with no wrong decision at ss_cold (residual
-48.9 nA) and at ff_hot (residual 2.9 nA), where the supply was still rising
-at the release.
+core, nominal sample) calibrated in 33 cycles with no wrong decision at
+ss_cold (residual 48.9 nA) and at ff_hot (residual 2.9 nA). In that run
+``rst_n`` was released 3 us after the crossing without waiting for the end
+of the ramp, so at ff_hot the supply was still rising for 0.64 us after the
+release.
 
 Calibration starts when ``rst_n`` is released and takes 33 clock cycles
 (1.65 us at 20 MHz). The FSM synchronises the release itself, so ``rst_n``
