@@ -120,7 +120,7 @@ $(SIGNOFF_VALUES):
 	@echo "$@ is missing: run make signoff first" >&2; exit 1
 
 # each block's shortest bench at the corner crossings, a record outside CI
-CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs ss_hot_bcs
+CROSSINGS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs ss_hot_bcs ff_cold_hv
 CROSSING_BENCHES := rin saturation replica_loop dac_loop startup delay channel
 
 # A missed row is part of the record, so every corner runs and its log is kept.
