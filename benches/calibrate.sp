@@ -22,15 +22,44 @@ vcol    col_src in 0
 rsh     in 0 200k
 csh     in 0 100f
 
-* Input noise during calibration, since the transient's devices are silent. A
-* Gaussian current of 0.2 uA held for 4 ns is white at 18 pA/rtHz up to
-* about 100 MHz, 1.2 times the density that the noise bench finds at 1 MHz at
-* the worst corner (14.5 pA/rtHz at ff_hot). A calibration decision sees about
-* 6 MHz of bandwidth with the calibration capacitor on b. Steps of 1 ns put
-* a time point into every nanosecond of the run. The seed is the
-* run's own.
-.param noise_sigma = 0.2u   noise_step = 4n
-inoise  in 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+* -----------------------------------------------------------------------------
+* Input noise
+* -----------------------------------------------------------------------------
+
+* The transient's devices are silent, so the channel's input noise is injected
+* at in while it calibrates. A seeded Gaussian current held for 4 ns drives a
+* shelf (pole 4.6 MHz, zero 7.6 MHz), and a 59 MHz pole behind it leaves a
+* current at in without steps. The seed is the run's own. The held source must
+* be a current, because a trrandom voltage source in its place stopped every
+* run within 140 ns with time steps of 1e-21 s.
+*
+* The shape was sized on the noise bench's calibration spectrum (cal high,
+* capacitor on b, trip at code 32, nominal sample, extracted core), run at the
+* four corners. Densities in pA/rtHz at in:
+*
+*   MHz        0.5     1      2      5     10     20     40
+*   tt         12.1   12.4   13.7   13.4   10.9    8.3    7.8
+*   ss_cold    11.1   11.7   13.5   13.1   10.6    8.3    7.6
+*   ff_hot     15.1   14.5   14.7   13.7   11.2    8.7    8.3
+*   ss_hot     12.7   13.3   13.9   12.7   10.4    8.4    8.4
+*   injected   20.5   20.3   19.5   16.6   14.0   12.2   10.0
+*
+* The injected density is at least 1.2 times the largest of the four from 0.5
+* to 40 MHz, well beyond the 5 to 10 MHz bandwidth of b during calibration
+* (3 dB points of the transimpedance in the same runs). One fixed shape
+* serves every corner, because the four spectra agree within 11 % from 2 to
+* 40 MHz. A .noise analysis in each run would need its own trip sweep and,
+* since KLU breaks .noise, another solver, for a shape that differs by less
+* than that.
+.param noise_sigma = 17u  noise_step = 4n
+inraw    0            noise_shelf  dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+rnshelf  noise_shelf  0            13.6k
+rnzero   noise_shelf  noise_zero   21k
+cnzero   noise_zero   0            1p
+enbuf    noise_buf    0            noise_shelf 0 1
+rnpole   noise_buf    noise_out    1k
+cnpole   noise_out    0            2.7p
+gnoise   in           0            noise_out 0 1u
 
 .control
 save v(half) v(cmp) v(ith) v(ical) v(fsm_done) v(fsm_code5) v(fsm_code4)
@@ -40,10 +69,13 @@ save v(half) v(cmp) v(ith) v(ical) v(fsm_done) v(fsm_code5) v(fsm_code4)
 * Calibration
 * -----------------------------------------------------------------------------
 
-* The search transient keeps reltol=1e-4 with a 1 ns longest step. At
-* ngspice's default tolerance the steps of the injected noise stopped 2 of 80
-* runs with a time step too small.
+* The search transient runs at ngspice's default tolerance, with a 1 ns
+* longest step. The trip sweeps return to reltol=1e-4, because they resolve
+* nanoamperes. trtol stays at the 1 that ngspice sets for XSPICE devices,
+* because xtrtol=7 stopped one run of 20 with a time step too small.
+option reltol=1e-3
 tran 1n 1780n
+option reltol=1e-4
 
 * The code counts only when done rose before it was read.
 let t_done = 0
