@@ -24,6 +24,9 @@ xrtest  rtest 0 0 rhigh w=0.5u l=17u
 iridl   vdd ridl dc 1u ac 1
 rridl   ridl 0 50k
 
+* input of the calibration spectrum, no current of its own
+iprobe  in 0 dc 0 ac 1
+
 .control
 * trip point, then noise from the column source to b
 dc icol 4u 18u 0.01u
@@ -58,5 +61,25 @@ let ideal = onoise_spectrum[20] * sqrt($r_value / 50e3)
 let rhigh_noise_ratio = $rnoise_value / ideal
 let r_kohm = $r_value / 1e3
 print r_kohm rhigh_noise_ratio
+
+* Spectrum during calibration, which sizes the noise that the calibrate bench
+* injects: cal high with the capacitor on b, column off, and ical at the trip
+* at code 32. It is referred to in itself, so the column source's own roll-off
+* stays out. An alter before reset would be lost, so icol is set after it. One
+* sweep finds the trip, because a second one renumbers the noise plots.
+alterparam cal_static = 1
+alterparam round_static = 0
+reset
+alter icol dc = 0
+dc iical 5u 15u 0.02u
+meas dc trip_cal when v(cmp)=v(half)
+alter iical dc = $&trip_cal
+op
+noise v(xdut.b) iprobe dec 10 100k 1g
+setplot noise7
+let freq_mhz  = frequency / 1e6
+let inoise_pa = inoise_spectrum * 1e12
+let onoise_nv = onoise_spectrum * 1e9
+print freq_mhz inoise_pa onoise_nv
 .endc
 .end
