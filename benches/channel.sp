@@ -66,9 +66,14 @@ let t_clock   = t_release + 0.2n
 * The power-up and search transient runs at ngspice's default tolerance, with
 * a 1 ns longest step. The trip sweep below returns to reltol=1e-4, because it
 * resolves nanoamperes.
+* ngspice lowers trtol from 7 to 1 for the FSM's XSPICE devices, and xtrtol
+* sets it back. This saves a third of the run with the same codes, but the
+* noise injected by calibrate stopped one of its runs, so it stays out there.
 option reltol=1e-3
+set xtrtol=7
 tran 1n $&t_stop
 option reltol=1e-4
+unset xtrtol
 
 * calibration, counted only when done rose before the code read
 let t_first = 0

@@ -100,9 +100,14 @@ reset
 * The search transient runs at ngspice's default tolerance, with a 1 ns
 * longest step. The trip sweeps return to reltol=1e-4, because they resolve
 * nanoamperes.
+* ngspice lowers trtol from 7 to 1 for the FSM's XSPICE devices, and xtrtol
+* sets it back. This saves a third of the run with the same codes, but the
+* noise injected by calibrate stopped one of its runs, so it stays out there.
 option reltol=1e-3
+set xtrtol=7
 tran 1n 3900n
 option reltol=1e-4
+unset xtrtol
 
 * Each code counts only when done rose after its own release and before
 * the code was read.

@@ -31,9 +31,14 @@ save v(half) v(cmp) v(in) v(fsm_done) v(fsm_code5) v(fsm_code4) v(fsm_code3)
 * The search transient runs at ngspice's default tolerance, with a 1 ns
 * longest step. The trip sweeps return to reltol=1e-4, because they resolve
 * nanoamperes.
+* ngspice lowers trtol from 7 to 1 for the FSM's XSPICE devices, and xtrtol
+* sets it back. This saves a third of the run with the same codes, but the
+* noise injected by calibrate stopped one of its runs, so it stays out there.
 option reltol=1e-3
+set xtrtol=7
 tran 1n 1780n
 option reltol=1e-4
+unset xtrtol
 
 * The code counts only when done rose before it was read.
 let t_done = 0

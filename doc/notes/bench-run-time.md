@@ -68,3 +68,75 @@ extracted core), against 17 min and 4 min before.
 The faster gain stage raised the noise bench's density at ff_hot from 13.5
 to 14.5 pA/rtHz, so the injected current is now 0.2 uA held for 4 ns, which
 keeps it 1.2 times that density.
+
+## CPU time of CI
+
+The continuous calibration noise (see the design note on the time step of
+the search transient) lets `calibrate` search at reltol=1e-3 again. The
+table below gives the CPU time (user plus system of the whole `signoff sim`
+call, netlist preparation included) of one run of every bench at tt, and
+the runs that CI makes of it (`signoff sim`, one ngspice thread, extracted
+core, on a host shared with other simulations).
+
+| Bench | CPU a run at tt | Runs in CI |
+|---|---|---|
+| `calibrate` | 72 s (78 s over the four corners) | 80 |
+| `channel` | 164 s, 101 s with xtrtol | 4 |
+| `converge` | 115 s, 86 s with xtrtol | 4 |
+| `model` | 108 s | 4, and 4 for the DAC-diode fault |
+| `drift` | 57 s a sample, 38 s with xtrtol | 10 |
+| `replica_loop` | 60 s | 4 |
+| `delay` | 42 s | 4, and 4 for the gain-load fault |
+| `startup` | 39 s | 4 |
+| `noise` | 34 s | 4 |
+| `dac_loop` | 18 s | 4 |
+| `saturation` | 12 s | 4 |
+| `rin` | 9 s | 4 |
+| `core_rin` | 5 s | 4 |
+| `fsm` | 2 s | 1, and 1 for the logic fault |
+| `flow` | 96 s | 1 |
+| Drawn checks of the core (DRC, LVS, PEX) | 18 s | 1 |
+| `make unit` | 11 s | 1 |
+
+ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, so
+every bench that runs the FSM under `d_cosim` searched with a tighter time
+step control than plain ngspice. `set xtrtol=7` before the search transient
+and `unset xtrtol` after it restore the default for `channel`, `converge`
+and `drift`, which cuts their runs by a third. The figures of every run that
+CI makes of them are equal, except the channel's power in its fifth digit.
+The table below compares them (`signoff sim`, extracted core). The figures
+without xtrtol at ss_cold and ff_hot, and for drift samples 3 to 10, are
+those of the fresh-clone CI run of 3dec0dd.
+
+| Run | Without xtrtol | With xtrtol | CPU with xtrtol |
+|---|---|---|---|
+| `channel` tt | 0 wrong, 33 cycles, 282.9956 uW, 35.34 nA | 0 wrong, 33 cycles, 282.9633 uW, 35.34 nA | 101 s |
+| `channel` ss_cold | 0 wrong, 33 cycles, 48.9 nA | 0 wrong, 33 cycles, 48.93 nA | 112 s |
+| `channel` ff_hot | 0 wrong, 33 cycles, 2.9 nA | 0 wrong, 33 cycles, 2.92 nA | 104 s |
+| `channel` ss_hot | 0 wrong, 33 cycles, 191.3367 uW, 46.819 nA | 0 wrong, 33 cycles, 191.3375 uW, 46.819 nA | 108 s |
+| `converge` tt | codes 1, 62, 2.1 and 1.5 nA, 125.6613 nA | codes 1, 62, 2.1 and 1.5 nA, 125.6613 nA | 86 s |
+| `converge` ss_cold | codes 1, 62, 0.9 and 0.8 nA, 123.8 nA | codes 1, 62, 0.9 and 0.8 nA, 123.8198 nA | 92 s |
+| `converge` ff_hot | codes 1, 62, 3.7 and 2.8 nA, 129.5 nA | codes 1, 62, 3.7 and 2.8 nA, 129.5054 nA | 82 s |
+| `converge` ss_hot | codes 1, 62, 2.1 and 1.3 nA, 124.3649 nA | codes 1, 62, 2.1 and 1.3 nA, 124.3649 nA | 100 s |
+| `drift` tt, samples 1 and 2 | 0.08337, 0.2374 uA | 0.08337, 0.2374 uA | |
+| `drift` tt, 10 samples | 0.41 uA, shunt -0.18 to 0.06 uA | 0.41139 uA, shunt -0.17947 to 0.06041 uA | 38 s a sample |
+
+`calibrate` keeps trtol=1, because with xtrtol its tt sample 12 stopped
+with a time step too small (see the design note on the time step of the
+search transient).
+
+The 80 `calibrate` runs took 104 CPU-minutes in all (72 to 84 s a run from
+tt to ss_hot), against about 183 at reltol=1e-4. `channel`, `converge` and
+`drift` take 20 CPU-minutes with xtrtol, against 29 without. Scaled by 1.08
+from tt to the mean of the four corners (the factor of `calibrate`), the
+other benches of the sign-off take about 24 CPU-minutes and the faults'
+reruns about 11. With the core's own configuration, its drawn checks and
+the unit tests, CI comes to about 160 CPU-minutes, or about 20 minutes of
+simulation on 8 cores and 80 on 2, before the installation and the serial
+steps. These are estimates from single runs on a shared host. A fresh-clone
+CI run has not been made with these changes.
+
+The next largest costs are the `model` bench (8 runs with its fault), whose
+three trip sweeps take 1601 points each at 10 nA, and the `delay` bench (8
+runs), whose trip sweep takes 801 points. The coarse and fine sweeps of the
+other benches would cut both without moving a grid point.
