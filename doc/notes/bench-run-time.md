@@ -102,9 +102,10 @@ ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, so
 every bench that runs the FSM under `d_cosim` searched with a tighter time
 step control than plain ngspice. `set xtrtol=7` before the search transient
 and `unset xtrtol` after it restore the default for `channel`, `converge`
-and `drift`, which cuts their runs by a third. The figures of every run that
-CI makes of them are equal, except the channel's power in its fifth digit.
-The table below compares them (`signoff sim`, extracted core). The figures
+and `drift`, which cuts their runs by a third. Every run that CI makes of
+them finished, and its figures are equal to those without xtrtol (to the
+digits of the CI record where that is the reference), except the channel's
+power, which moves in its fifth digit. The table below compares them (`signoff sim`, extracted core). The figures
 without xtrtol at ss_cold and ff_hot, and for drift samples 3 to 10, are
 those of the fresh-clone CI run of 3dec0dd.
 
@@ -139,4 +140,7 @@ CI run has not been made with these changes.
 The next largest costs are the `model` bench (8 runs with its fault), whose
 three trip sweeps take 1601 points each at 10 nA, and the `delay` bench (8
 runs), whose trip sweep takes 801 points. The coarse and fine sweeps of the
-other benches would cut both without moving a grid point.
+other benches would cut both on the same grid points, provided that the
+fine window holds the points that the model reads within 0.1 uA of its
+trip. A single run of each is 108 and 42 s at tt, so the saving is at most
+a few CPU-minutes.
