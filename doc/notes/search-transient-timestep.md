@@ -42,17 +42,20 @@ in pA/rtHz at `in`.
 | ss_hot | 12.7 | 13.3 | 13.9 | 12.7 | 10.4 | 8.4 | 8.4 |
 | injected | 20.5 | 20.3 | 19.5 | 16.6 | 14.0 | 12.2 | 10.0 |
 
-Weighted by the transimpedance to `b` over 0.5 to 40 MHz, the injected
-noise is 1.07 (ff_hot) to 1.17 (ss_cold) times the 1.2-fold density at
-`b`, where the flat source was 1.23 to 1.29 times. Above about 50 MHz the
-input-referred density of the channel rises while the transimpedance
-falls, and the injected noise rolls off. The rms of the filtered voltage
-was 0.100 to 0.107 V on tt samples 1 to 3 against 0.106 V from the
-design.
+The transimpedance to `b` during calibration has its 3 dB point at 5 MHz
+(ss_cold, ss_hot) to 10 MHz (ff_hot). Integrated through it over 0.5 to
+40 MHz, the injected noise gives 1.07 (ff_hot) to 1.17 (ss_cold) times the
+rms at `b` that 1.2 times the channel's own density would give, where the
+flat source gave 1.23 to 1.29 times. Above about 50 MHz the input-referred
+density of the channel rises while the transimpedance falls, and the
+injected noise rolls off there. The rms of the filtered voltage was 0.100
+to 0.107 V on tt samples 1 to 3 (a temporary measure in the calibrate
+bench) against 0.106 V from the design.
 
-The held source must be a current. A `trrandom` voltage source sets a
-breakpoint at every step, and those met the clock and reset edges with
-time steps of 1e-21 s, so every run stopped within 140 ns.
+The held source must be a current. A `trrandom` voltage source in its
+place stopped every run within 140 ns with time steps of 1e-21 s, at 40,
+100 and 140 ns, where the clock and reset edges fall. Its breakpoints at
+every step are the likely cause.
 
 ## 3 Default tolerance again
 
