@@ -78,7 +78,10 @@ from the DC sweeps and equal those of the fresh-clone CI run of 3dec0dd.
 The residuals are another noise draw, so single samples settle on other
 codes than before (worst of 20 at ff_hot 135.3 nA against 167.0 nA, at tt
 135.5 against 127.4 nA). The 80 runs took 104 CPU-minutes against about
-183 at reltol=1e-4.
+183 at reltol=1e-4. A 40-sample record at ss_hot outside CI (`--samples
+40`) also finished every run, with a worst residual of 156.3 nA (sample 10),
+untrimmed offsets from -1692 to 1780 nA and mean plus and minus 3 sigma
+from -2007 to 2713 nA.
 
 ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present (the
 FSM's bridges and `d_cosim`), and `set xtrtol=7` restores it. On tt samples
