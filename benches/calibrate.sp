@@ -16,7 +16,8 @@ vrst    rst_src 0 pwl(0 0 100n 0 100.2n {vdd})
 rrst    rst_src rst_n 1k
 
 * column: cells off while calibrating, swept afterwards
-icol    col_ref 0 dc 0
+icol    col_set 0 dc 0
+xcolr   col_ref col_set vddb tb_refsink
 xcol    col_src col_ref vddb tb_isource
 vcol    col_src in 0
 rsh     in 0 200k

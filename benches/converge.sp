@@ -15,7 +15,8 @@ converge: calibration with the needed code near either end of the range
 vrst    rst_src 0 pwl(0 0 100n 0 100.2n {vdd} 2000n {vdd} 2000.2n 0 2100n 0 2100.2n {vdd})
 rrst    rst_src rst_n 1k
 
-icol    col_ref 0 dc 0
+icol    col_set 0 dc 0
+xcolr   col_ref col_set vddb tb_refsink
 xcol    col_src col_ref vddb tb_isource
 vcol    col_src in 0
 rsh     in 0 200k
@@ -24,7 +25,8 @@ csh     in 0 100f
 * Injection into in: a source of 5 uA plus the wanted current against a fixed
 * 5 uA sink, so either sign can be reached.
 .param inj_dc = 0 inj_low = 0 inj_high = 0
-iinj    inj_ref 0 dc {5u + inj_dc} pwl(0 {5u + inj_low} 2000n {5u + inj_low} 2000.5n {5u + inj_high})
+iinj    inj_set 0 dc {5u + inj_dc} pwl(0 {5u + inj_low} 2000n {5u + inj_low} 2000.5n {5u + inj_high})
+xinjr   inj_ref inj_set vddb tb_refsink
 xinj    inj_src inj_ref vddb tb_isource
 vinj    inj_src in 0
 isnk    vddb snk_ref 5u

@@ -13,8 +13,10 @@ core_rin: DC input resistance of the drawn core alone
 * -----------------------------------------------------------------------------
 
 vdd     vdd     0  {vdd}
-iith    ith_ref   0 10u
-iibias  ibias_ref 0 10u
+iith    ith_set   0 10u
+iibias  ibias_set 0 10u
+xithr   ith_ref   ith_set   vdd  tb_refsink
+xibiasr ibias_ref ibias_set vdd  tb_refsink
 xith    ith   ith_ref   vdd tb_isource
 xibias  ibias ibias_ref vdd tb_isource
 .nodeset v(ith_ref)={vdd-0.6} v(ibias_ref)={vdd-0.6}
@@ -32,7 +34,8 @@ xcore   in b ith ibias ibn vdd 0 tekcmp_core
 xgain   b cmp 0 vdd 0 tekcmp_gain
 
 * column source without its shunt
-icol    col_ref 0 0
+icol    col_set 0 0
+xcolr   col_ref col_set vdd tb_refsink
 xcol    col_src col_ref vdd tb_isource_fast
 vcol    col_src in 0
 

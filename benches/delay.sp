@@ -12,9 +12,10 @@ delay: decision delay for a 1 uA step about the trip point
 * other. The 0.2 uA is the largest residual offset that calibration may
 * leave, so the step holds for every calibrated channel about its threshold.
 .param itrip = 12u
-icol    col_ref 0 dc {itrip} pwl(0 {itrip-1.2u} 300n {itrip-1.2u} 300.5n {itrip+0.8u}
+icol    col_set 0 dc {itrip} pwl(0 {itrip-1.2u} 300n {itrip-1.2u} 300.5n {itrip+0.8u}
 +                               600n {itrip+0.8u} 600.5n {itrip+1.2u}
 +                               900n {itrip+1.2u} 900.5n {itrip-0.8u} 1200n {itrip-0.8u})
+xcolr   col_ref col_set vddb tb_refsink
 xcol    col_src col_ref vddb tb_isource_fast
 vcol    col_src in 0
 rsh     in 0 200k

@@ -11,7 +11,8 @@ noise: input-referred noise of the channel at the trip point
 * KLU gives wrong .noise results in this ngspice.
 .option sparse
 
-icol    col_ref 0 dc 10u ac 1
+icol    col_set 0 dc 10u ac 1
+xcolr   col_ref col_set vddb tb_refsink
 xcol    col_src col_ref vddb tb_isource_fast
 vcol    col_src in 0
 rsh     in 0 200k

@@ -12,7 +12,8 @@ replica_loop: step response of the replica loop that sets vcg
 * moves vcg by a few millivolts to hold the replica at the trip level.
 iibias_step ibias_ref 0 dc 0 pwl(0 0 2u 0 2.001u 0.2u)
 
-icol    col_ref 0 dc 10u
+icol    col_set 0 dc 10u
+xcolr   col_ref col_set vddb tb_refsink
 xcol    col_src col_ref vddb tb_isource_fast
 vcol    col_src in 0
 rsh     in 0 200k

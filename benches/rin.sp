@@ -9,7 +9,8 @@ rin: DC input resistance over the column range
 .param code_static = 32 round_static = 1 cal_static = 0
 
 * column source without its shunt, channel held in reset
-icol    col_ref 0 0
+icol    col_set 0 0
+xcolr   col_ref col_set vddb tb_refsink
 xcol    col_src col_ref vddb tb_isource_fast
 vcol    col_src in 0
 vrst    rst_n 0 0

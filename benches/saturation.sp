@@ -24,8 +24,10 @@ xcgc  in    b   vcg  vcn vbp vbpc vdd vss    tekcmp_cgc
 
 vdd     vdd     0  {vdd}
 vhalf   half    0  {vdd/2}
-iith    ith_ref   0 10u
-iibias  ibias_ref 0 10u
+iith    ith_set   0 10u
+iibias  ibias_set 0 10u
+xithr   ith_ref   ith_set   vdd  tb_refsink
+xibiasr ibias_ref ibias_set vdd  tb_refsink
 xith    ith   ith_ref   vdd tb_isource
 xibias  ibias ibias_ref vdd tb_isource
 .nodeset v(ith_ref)={vdd-0.6} v(ibias_ref)={vdd-0.6}
@@ -38,12 +40,14 @@ vzero   zero   0 0
 xcore   in b ith ibias ibn vdd 0 tekcmp_core_probe
 xdac    in ibn round zero zero zero zero zero code5 vdd 0 tekcmp_trimdac
 xcalsw  ical in cal vdd 0 tekcmp_calsw
-iical   ical_ref 0 10u
+iical   ical_set 0 10u
+xicalr  ical_ref  ical_set  vdd  tb_refsink
 xical   ical ical_ref vdd tb_isource
 xgain   b cmp cal vdd 0 tekcmp_gain
 
 * column
-icol    col_ref 0 0
+icol    col_set 0 0
+xcolr   col_ref col_set vdd tb_refsink
 xcol    col_src col_ref vdd tb_isource
 vcol    col_src in 0
 rsh     in 0 200k

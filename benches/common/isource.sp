@@ -33,3 +33,20 @@ XMC  n2   ref  vss  vss  sg13_lv_nmos w=10u l=4u ng=2 as=1.7p ad=0.95p ps=11.36u
 XMD  out  gc   n2   vss  sg13_lv_nmos w=10u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.38u mm_ok=0
 VSH  gc   ref  0.15
 .ends tb_isink
+
+* Reference sink for the bench sources above. The ideal source that sets the
+* current is placed from node set to ground, and this sink draws that current
+* out of the diode node ref. An ideal sink drives the diode node far below
+* ground while ngspice steps the supply or gmin, so the current falls to zero
+* as ref comes within about 50 mV of ground. Below a supply of 1 V the current
+* also drops to a tenth of its value, as a real reference does, because at
+* full current the bias generator has two states at about 0.82 V (ss_hot),
+* which source stepping cannot pass. With no current at all the replica
+* amplifier's output floats at low supply, and source stepping fails at
+* ss_cold. At a supply of 1.08 V and above, with ref above 0.1 V, the current
+* is the set current to within 1e-6 of it.
+.subckt tb_refsink ref set vdd
+VSET set  0    0
+BREF ref  0    i = -i(VSET) * 0.5 * (1 + tanh((v(ref) - 0.03) / 0.01))
++                  * (0.55 + 0.45 * tanh((v(vdd) - 0.95) / 0.015))
+.ends tb_refsink

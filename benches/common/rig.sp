@@ -17,9 +17,12 @@ vhalf   half    0  {vdd/2}
 .param  vdd_start = {vdd}  t_ramp = 100n
 
 * bench currents, through ammeters
-iith    ith_ref   0 10u
-iical   ical_ref  0 10u
-iibias  ibias_ref 0 10u
+iith    ith_set   0 10u
+iical   ical_set  0 10u
+iibias  ibias_set 0 10u
+xithr   ith_ref   ith_set   vddb tb_refsink
+xicalr  ical_ref  ical_set  vddb tb_refsink
+xibiasr ibias_ref ibias_set vddb tb_refsink
 xith    ith_src   ith_ref   vddb tb_isource
 xical   ical_src  ical_ref  vddb tb_isource
 xibias  ibias_src ibias_ref vddb tb_isource
@@ -27,8 +30,8 @@ vith    ith_src   ith   0
 vical   ical_src  ical  0
 vibias  ibias_src ibias 0
 
-* A sweep's first point can fail to converge on the ideal reference sinks of
-* a mismatch sample, so Newton starts from the diodes' usual level.
+* Newton starts the reference diodes from their usual level, which a sweep's
+* first point on some mismatch samples needed.
 .nodeset v(ith_ref)={vdd-0.6} v(ical_ref)={vdd-0.6} v(ibias_ref)={vdd-0.6}
 
 * clock, 20 MHz, from a kit buffer behind 1 kohm

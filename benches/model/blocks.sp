@@ -8,6 +8,7 @@ model: block runs of the channel for the real-number model
 .include setup.sp
 
 * column source, shunt and capacitance as in the delay bench
+xcolr   col_ref col_set vddb tb_refsink
 xcol    col_src col_ref vddb tb_isource_fast
 vcol    col_src in 0
 rsh     in 0 200k

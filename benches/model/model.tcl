@@ -91,7 +91,7 @@ proc write_setup {path header netlist points stop} {
     puts $out ".param code_static = 32 round_static = 1 cal_static = 0"
     puts $out ".param itrip = 12u"
     puts $out ".csparam tstop = [format %.4g $stop]"
-    puts -nonewline $out "icol col_ref 0 dc {itrip-[format %g $::start_a]} pwl("
+    puts -nonewline $out "icol col_set 0 dc {itrip-[format %g $::start_a]} pwl("
     foreach {time level} $points {
         puts -nonewline $out "\n+ $time $level"
     }
