@@ -19,7 +19,6 @@ xithr   ith_ref   ith_set   vdd  tb_refsink
 xibiasr ibias_ref ibias_set vdd  tb_refsink
 xith    ith   ith_ref   vdd tb_isource
 xibias  ibias ibias_ref vdd tb_isource
-.nodeset v(ith_ref)={vdd-0.6} v(ibias_ref)={vdd-0.6}
 
 * The trim DAC's reference diode stands at ibn, so the core's copy sees its
 * usual drain voltage. It carries mm_ok=0 as part of the bench.

@@ -30,7 +30,6 @@ xithr   ith_ref   ith_set   vdd  tb_refsink
 xibiasr ibias_ref ibias_set vdd  tb_refsink
 xith    ith   ith_ref   vdd tb_isource
 xibias  ibias ibias_ref vdd tb_isource
-.nodeset v(ith_ref)={vdd-0.6} v(ibias_ref)={vdd-0.6}
 
 * code 32 with the half-LSB sink on, calibration current dumped
 vcal    cal    0 0

@@ -30,10 +30,6 @@ vith    ith_src   ith   0
 vical   ical_src  ical  0
 vibias  ibias_src ibias 0
 
-* Newton starts the reference diodes from their usual level, which a sweep's
-* first point on some mismatch samples needed.
-.nodeset v(ith_ref)={vdd-0.6} v(ical_ref)={vdd-0.6} v(ibias_ref)={vdd-0.6}
-
 * clock, 20 MHz, from a kit buffer behind 1 kohm
 vclk    clk_src 0 pulse(0 {vdd} {clk_delay} 0.2n 0.2n 24.8n 50n)
 rclk    clk_src clk_drv 1k
