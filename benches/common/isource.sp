@@ -39,7 +39,7 @@ VSH  gc   ref  0.15
 * out of the diode node ref. An ideal sink drives the diode node far below
 * ground while ngspice steps the supply or gmin, so the current falls to zero
 * as ref comes within about 50 mV of ground. Below a supply of 1 V the current
-* also drops to a tenth of its value, as a real reference does, because at
+* also drops to a fifth of its value, as a real reference does, because at
 * full current the bias generator has two states at about 0.82 V (ss_hot),
 * which source stepping cannot pass. With no current at all the replica
 * amplifier's output floats at low supply, and source stepping fails at
@@ -48,5 +48,5 @@ VSH  gc   ref  0.15
 .subckt tb_refsink ref set vdd
 VSET set  0    0
 BREF ref  0    i = -i(VSET) * 0.5 * (1 + tanh((v(ref) - 0.03) / 0.01))
-+                  * (0.55 + 0.45 * tanh((v(vdd) - 0.95) / 0.015))
++                  * (0.6 + 0.4 * tanh((v(vdd) - 0.95) / 0.015))
 .ends tb_refsink
