@@ -86,10 +86,11 @@ gives its figures, and sample 21 fails outright in the transient's
 operating point ("Timestep too small", trouble at `ith_ref`), so that run
 gives no figure. Sample 37 converges and settles on code 40 with a residual
 of 21.2 nA. The goal of every analysis without the fallback, and a figure on
-every sample, is therefore not met at ss_hot. A fix that holds needs the
-channel's own operating point to converge by gmin stepping from the start,
-which the replica loop with its start-up boost does not do reliably at
-ss_hot.
+every sample, is therefore not met at ss_hot. What remains lies in the
+channel's own operating point at ss_hot, which reaches gmin stepping's end
+only on some decks, and as far as traced in the replica loop and its
+start-up boost (section 2). No bench-side fix that holds over the samples
+was found.
 
 Figures that come from operating points reached by different stepping paths
 agree only to ngspice's tolerance. The same calibrate samples at ss_hot gave
