@@ -17,19 +17,18 @@ vhalf   half    0  {vdd/2}
 .param  vdd_start = {vdd}  t_ramp = 100n
 
 * bench currents, through ammeters
-iith    ith_ref   0 10u
-iical   ical_ref  0 10u
-iibias  ibias_ref 0 10u
+iith    ith_set   0 10u
+iical   ical_set  0 10u
+iibias  ibias_set 0 10u
+xithr   ith_ref   ith_set   vddb tb_refsink
+xicalr  ical_ref  ical_set  vddb tb_refsink
+xibiasr ibias_ref ibias_set vddb tb_refsink
 xith    ith_src   ith_ref   vddb tb_isource
 xical   ical_src  ical_ref  vddb tb_isource
 xibias  ibias_src ibias_ref vddb tb_isource
 vith    ith_src   ith   0
 vical   ical_src  ical  0
 vibias  ibias_src ibias 0
-
-* A sweep's first point can fail to converge on the ideal reference sinks of
-* a mismatch sample, so Newton starts from the diodes' usual level.
-.nodeset v(ith_ref)={vdd-0.6} v(ical_ref)={vdd-0.6} v(ibias_ref)={vdd-0.6}
 
 * clock, 20 MHz, from a kit buffer behind 1 kohm
 vclk    clk_src 0 pulse(0 {vdd} {clk_delay} 0.2n 0.2n 24.8n 50n)
