@@ -6,8 +6,8 @@ tekcmp design review findings
 =======
 
 The channel plan was reviewed twice before and during the first
-transistor-level build, by hand calculation only, and the first and third
-landings were reviewed again from their own runs. The plan for the modes
+transistor-level build, by hand calculation only, and the first, third and
+fourth landings were reviewed again from their own runs. The plan for the modes
 beyond the specification was reviewed by hand calculation. Each finding below names
 the failing case, its severity, the fix taken in the design and the bench or
 run that covers it. A covering bench in a later part is named as such, and
@@ -340,17 +340,11 @@ README, on the extracted core, unless the row names another run.
      - ``calibrate`` and ``saturation`` find their operating point only by
        ngspice's transient fallback.
      - minor
-     - Not fixed. Three recorded attempts (a nodeset on the bench
-       references, iteration and stepping options with KLU, partial
-       nodesets) failed, and only a nodeset of about 130 nodes copied from
-       a converged run worked, which would break at any change of size or
-       node. Every sweep starts three points before its range and reads
-       nothing there, because the first points after the fallback can be
-       off the solution. The fallback remains at ``ss_hot`` for the benches
-       that run the FSM and at ``ss_cold`` and ``ss_hot`` for
-       ``saturation``.
-     - design note on the operating-point fallback; signoff's notes in
-       the sign-off run.
+     - Three recorded attempts on the benches' nodesets and options
+       failed. The cause was found later in the bench's ideal reference
+       sinks and a fold of the bias generator below the supply range, and
+       is mended as R5.7 describes.
+     - R5.7.
    * - R4.8
      - CI took 35 min 22 s, and ``ss_hot`` adds runs.
      - minor
@@ -434,3 +428,111 @@ whose part is not built is covered by the bench named in its plan.
      - serious
      - One engine runs the eight searches in parallel in 33 cycles.
      - array calibration bench, not built yet.
+
+7 Review of the fourth landing
+==============================
+
+The fourth landing (start-up boost, faster gain stage, precharged
+calibration capacitor, every locked row met at ``tt``, ``ss_cold``,
+``ff_hot`` and ``ss_hot``) was run again from a fresh clone, with 40
+mismatch samples of ``calibrate`` at ``ff_hot`` and ``ss_hot``, a 20 us
+supply ramp at two corners and runs outside the lock. Two of its eight
+findings were refuted by measurement (R5.5, R5.6 in part). The findings
+that belong to the margins of the faster channel (R5.1, R5.4, R5.6) name
+that later part, and stand in the pending list until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The trim no longer covers the untrimmed offset with margin. Over 40
+       samples at ``ff_hot`` mean plus and minus 3 sigma spans -3.89 to
+       +3.82 uA against the 3.54 uA of the coverage row, which CI's 20
+       samples pass by 0.1 uA.
+     - serious
+     - Not fixed yet. It belongs to the later part on the margins of the
+       faster channel: the contributors are taken one at a time, and stage
+       1 with every copy of it grows at the same W/L.
+     - ``trim_coverage`` over 20 samples in CI; the later part's 40-sample
+       record at every corner, not built yet.
+   * - R5.2
+     - The reset rule counted 3 us from the start of the supply ramp, so
+       it failed for any ramp longer than about 1 us.
+     - minor
+     - ``rst_n`` stays low until 3 us after the supply reaches 1.08 V
+       with ``ibias`` present, and until the supply has ended its ramp.
+       ``startup`` times the settling from the crossing of 1.08 V on a
+       200 ns ramp, and from the later of the crossing and the ramp's end
+       on a 20 us ramp, where ``vcg`` follows a supply that still rises
+       above 1.08 V (design note on the bias on a slow ramp). ``channel``
+       releases reset by the same rule.
+     - ``startup_time`` and ``startup_slow_ramp`` at every corner.
+   * - R5.3
+     - CI cost about 260 CPU-minutes, 183 of them in the 80 ``calibrate``
+       runs at reltol=1e-4, so a 2-core machine would miss CI's 120
+       minutes.
+     - serious
+     - The injected noise is a held Gaussian current through a shelf and a
+       59 MHz pole, so the current at ``in`` has no steps, and the search
+       transient runs at reltol=1e-3 again. ``channel``, ``converge`` and
+       ``drift`` restore ngspice's trtol of 7 in their search transients,
+       which ngspice lowers to 1 whenever XSPICE devices are present
+       (design notes on the search transient's time step and on the
+       benches' run time).
+     - CI time and CPU time in the README.
+   * - R5.4
+     - The injected noise was flat at 1.2 times the 1 MHz density, and
+       noise-flipped decisions left more than 200 nA in one of 40 samples
+       at ``ss_hot``.
+     - serious
+     - The shape follows the calibration spectrum of ``.noise`` (``cal``
+       high, capacitor on ``b``) at the four corners from 0.5 to 40 MHz,
+       at least 1.2 times the largest of them at every frequency. Making
+       the decisions robust to it belongs to the later part on the margins
+       of the faster channel.
+     - ``residual_offset`` over 20 samples in CI; the noise bench's
+       calibration spectrum; the later part's 40-sample record.
+   * - R5.5
+     - The start-up detector was thought to re-arm the boost in operation.
+     - checked
+     - none, the measured margin is at least 20 % of the detector's
+       current at every corner.
+     - reading and the review's run.
+   * - R5.6
+     - ``vcg`` moves by about 0.3 mV between the reset release and the
+       code read at ``ss_hot``.
+     - minor
+     - The start from the operating point was shown sound. What moves
+       ``vcg`` during calibration belongs to the later part on the margins
+       of the faster channel.
+     - the later part's print of ``vcg`` at the release and the read, not
+       built yet.
+   * - R5.7
+     - The operating point of ``calibrate`` failed outright on one of 40
+       samples at ``ss_hot``, and several benches reached theirs only by
+       ngspice's transient fallback.
+     - serious
+     - Every bench reference is drawn out of its diode node by a sink
+       whose current falls to zero as the node nears ground and to a fifth
+       below a supply of about 0.92 V, and equals the set current to within
+       1e-6 at 1.08 V and above. The bias generator has two stable states
+       between 0.82 and 0.825 V of supply at full reference current, which
+       source stepping could not pass (design note on the operating-point
+       fallback). FILL_R57
+     - FILL_R57_COVER
+   * - R5.8
+     - Power rose from 187 to 283 uW at ``tt`` and is 407 uW at fast MOS,
+       1.32 V and 0 C, with no account per block.
+     - minor
+     - The ``channel`` bench prints the supply current of each block over
+       its decision window. The gain stage draws 119.7 of 205.8 uA at
+       ``tt``. Winning power back belongs to a later change of the gain
+       stage.
+     - the datasheet's current table; ``channel`` at ``tt`` in CI and at
+       ``ff_cold_hv`` in ``make crossings``.
