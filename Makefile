@@ -10,7 +10,7 @@ RTL      := rtl/tekcmp_cal_fsm.sv
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test unit signoff channel dac-dnl records crossings layout plots clean
+.PHONY: all rtl test unit signoff channel dac-dnl calibrate-40 records crossings layout plots clean
 
 all: rtl layout
 
@@ -55,6 +55,12 @@ channel: rtl
 # trim DAC linearity over mismatch, a longer run outside CI
 dac-dnl:
 	signoff sim signoff/tekcmp.toml trimdac_dnl --corner tt --samples 10
+
+# residual and untrimmed offset over 40 samples at the corners nearest their
+# limits, a record outside CI
+CALIBRATE_CORNERS ?= ss_hot,ff_hot
+calibrate-40: rtl layout
+	signoff sim signoff/tekcmp.toml calibrate --corner $(CALIBRATE_CORNERS) --samples 40 --out build/calibrate-40
 
 # Residual over 1000 draws and the trim transfer, on the model with each
 # corner's parameters and offset spread from a whole sign-off run
