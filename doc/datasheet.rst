@@ -212,10 +212,11 @@ its devices make no noise in a transient, so the ``noise`` bench integrates
 the ``.noise`` spectrum at ``b`` over the comparator's own bandwidth at the
 trip and refers it to the input. The kit's ``rhigh`` resistor on ``b`` was
 checked to make its thermal noise in ``.noise`` (ratio 0.999 against an
-ideal resistor of the same value, every corner). In the ``calibrate`` and
-``saturation`` benches, ngspice found one operating point only by its
-transient fallback, which signoff notes, so a node there may have been
-unsettled at the start of that run.
+ideal resistor of the same value, every corner). No analysis of that run
+reached its operating point by ngspice's transient fallback, which signoff
+would note. Over 40 samples of ``calibrate`` at ss_hot, outside CI, two
+samples give no figure because their operating point fails (design note on
+the operating-point fallback).
 
 The supply current of each block while comparing is listed below. Each
 figure is the mean over the decision window of the ``channel`` bench (the
@@ -413,7 +414,7 @@ below stay open, each with its reason in the project's pending list.
   and the residual offset its 80 nA stretch goal (167.0 nA at ff_hot sample 4). Stretch rows
   are printed and gate nothing.
 * At the corner crossing of the fast process at 1.08 V and 100 C, the
-  saturation margin of M2 is -1.9 mV on the earlier gain stage (record of the corner crossings). The
+  saturation margin of M2 is -1.8 mV (record of the corner crossings). The
   four sign-off corners keep at least 3.2 mV.
 * Three layout rules of the core (latch-up distance, latch-up areas, space
   beside wide lines) are measured by the project's rule script in its tests
@@ -421,8 +422,8 @@ below stay open, each with its reason in the project's pending list.
   command bench only when it reads a netlist.
 * The channel bench co-simulates the FSM's RTL. The routed netlist runs only
   in the FSM bench around the model.
-* In the benches that run the FSM at ss_hot, and in ``saturation`` at
-  ss_cold and ss_hot, ngspice finds the first operating point only by its
-  transient fallback. Every sweep starts three points before its range and
-  reads nothing there.
+* Over 40 samples of ``calibrate`` at ss_hot (``make calibrate-40``),
+  samples 21 and 28 give no figure, because gmin stepping, source stepping
+  and the transient fallback all fail in one of their operating points.
+  CI draws samples 1 to 20, which converge without the fallback.
 * The programmable threshold and the eight-column array are not built yet.

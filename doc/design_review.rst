@@ -523,9 +523,13 @@ that later part, and stand in the pending list until it is built.
        below a supply of about 0.92 V, and equals the set current to within
        1e-6 at 1.08 V and above. The bias generator has two stable states
        between 0.82 and 0.825 V of supply at full reference current, which
-       source stepping could not pass (design note on the operating-point
-       fallback). FILL_R57
-     - FILL_R57_COVER
+       source stepping could not pass, and the lower current keeps it
+       from the fold (design note on the operating-point fallback). Not
+       met in full: over 40 samples at ``ss_hot`` samples 21 and 28 still
+       give no figure after three recorded deck variants, and the case
+       stays in the pending list.
+     - the ngspice logs of the sign-off run and of the crossings, with no
+       transient fallback; ``make calibrate-40`` for the 40 samples.
    * - R5.8
      - Power rose from 187 to 283 uW at ``tt`` and is 407 uW at fast MOS,
        1.32 V and 0 C, with no account per block.

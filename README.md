@@ -141,11 +141,13 @@ A whole `.ci/run` from a fresh clone took 43 min 5 s on 8 cores (run of
 2026-12-26 named in section 2), against an aim of 30 minutes, which stays
 open in `signoff/pending`.
 
-`rst_n` must stay low for 3 us after the supply starts to ramp. The bias
-and the trim DAC settle within 1.93 us after a 200 ns ramp at every corner
-(`vcg` within 0.2 mV, the DAC within half an LSB, `startup` bench, extracted
+`rst_n` must stay low until 3 us after the supply reaches 1.08 V, with
+`ibias` present, and until the supply has ended its ramp. The bias and the
+trim DAC settle within 2 us of that moment at every corner, on a 200 ns and
+on a 20 us ramp (`vcg` within 0.2 mV, the DAC within half an LSB, rows
+`startup_time` and `startup_slow_ramp` of the `startup` bench, extracted
 core), so the release keeps at least 50 % margin. The `channel` bench
-releases `rst_n` there.
+releases `rst_n` by that rule.
 
 Other targets are listed below.
 
@@ -156,8 +158,9 @@ Other targets are listed below.
 | `make plots` | remakes the committed plots in `doc/plots/`: the drawn core, and the datasheet curves (delay against overdrive, trip transfer, trim transfer, offset against temperature, input resistance) from `signoff sim plots/plots.toml` runs on the extracted core, outside CI (about 16 CPU minutes on two cores); the residual offset plot reads the last sign-off run's table, so `make signoff` must run first |
 | `make flow` | takes the calibration FSM through the stock OpenROAD flow into `build/flow/` and prints its route violations, worst slacks and the routed netlist's bench failures |
 | `make records` | residual offset over 1000 draws and the full trim transfer on the model at each corner, with parameters and offset spread from a whole sign-off run (`SIGNOFF_RUN`, default `build/signoff/tekcmp`), a record outside CI (see `doc/records.rst`) |
-| `make crossings` | runs each block's shortest bench at four corner crossings, a record outside CI (see `doc/crossings.rst`) |
+| `make crossings` | runs each block's shortest bench at six corner crossings, a record outside CI (see `doc/crossings.rst`) |
 | `make dac-dnl` | trim DAC linearity over 10 mismatch samples at tt, outside CI |
+| `make calibrate-40` | residual and untrimmed offset over 40 mismatch samples at ss_hot and ff_hot (`CALIBRATE_CORNERS`), a record outside CI |
 
 ## 4 Tools
 
