@@ -119,17 +119,19 @@ end. On a 20 us ramp from 0 V to 1.2 V or 1.32 V the supply still rises for
 2 to 3.6 us after the crossing, and ``vcg`` follows it by more than 0.2 mV
 until about 0.5 us before the ramp ends, so the settling is timed from the
 later of the crossing and the end of the ramp. The results are listed
-below (``startup`` bench, extracted core, nominal sample, ``signoff sim``
-runs at each corner on 2026-12-26). A time of 0 means that both had settled
-before that moment.
+below (``startup`` bench, extracted core, nominal sample, sign-off run named
+in section 5). A time of 0 means that both had settled before that moment.
+The bench's ``ibias`` carries a fifth of its value below a supply of about
+0.92 V and all of it from 1.0 V, as a reference that needs some supply of
+its own does.
 
 ==========  ===========  ===========
 Corner      200 ns ramp  20 us ramp
 ==========  ===========  ===========
-tt          1.40 us      0
-ss_cold     1.54 us      0
-ff_hot      1.18 us      0
-ss_hot      1.73 us      0
+tt          1.49 us      0
+ss_cold     1.63 us      0
+ff_hot      1.48 us      0
+ss_hot      1.84 us      0
 ==========  ===========  ===========
 
 The ``channel`` bench with the 20 us ramp (``--at t_ramp=20u``, extracted
@@ -170,16 +172,14 @@ shunt's current over the corners, so the net current into ``in`` is
 ============================
 
 The figures below come from the sign-off run of a fresh clone with
-``.ci/run`` on 2026-12-26 (commit 3dec0dd, ``signoff run
+``.ci/run`` on 2026-12-26 (commit 3e3ef82, ``signoff run
 signoff/tekcmp.toml``). The core is simulated as extracted from its layout,
 and the trim DAC, calibration switch and gain stage as schematics with
 estimated wire loads. Offsets under mismatch use 20 fixed-seed samples at
 each corner and the drift 10 samples at tt. The ``calibrate`` bench injects
 the channel's input noise during calibration, sized from ``.noise``. The
 ``saturation`` row probes the schematic devices at DC, and the DAC rows run
-the schematic DAC alone at each corner's own level of ``in``. The start-up
-row is now timed from the supply's crossing of 1.08 V, so its figures come
-from the runs named in section 4 rather than from that run.
+the schematic DAC alone at each corner's own level of ``in``.
 
 =================================  ================  ================  ================  ================  ================  ================
 Parameter                          Limit             tt                ss_cold           ff_hot            ss_hot            Bench
@@ -187,16 +187,17 @@ Parameter                          Limit             tt                ss_cold  
 Threshold                                            10 uA             10 uA             10 uA             10 uA             bench current
 Wrong decisions after calibration  0                 0                 0                 0                 0                 ``channel``
 Calibration cycles                 at most 40        33                33                33                33                ``channel``
-Supply power while comparing       at most 400 uW    283.0 uW                                                                ``channel``
+Supply power while comparing       at most 400 uW    283.1 uW                                                                ``channel``
 Residual after power-up            at most 200 nA    35.3 nA           48.9 nA           2.9 nA            46.8 nA           ``channel``
-Bias settled after 1.08 V          at most 4 us      1.40 us           1.54 us           1.18 us           1.73 us           ``startup``
+Settled after 1.08 V, 200 ns ramp  at most 4 us      1.49 us           1.63 us           1.48 us           1.84 us           ``startup``
+Settled, 20 us ramp (section 4)    at most 2 us      0                 0                 0                 0                 ``startup``
 Delay, 1 uA step, worst edge       at most 10 ns     5.80 ns           6.80 ns           5.68 ns           8.12 ns           ``delay``
-Residual offset, worst of 20       at most 200 nA    127.4 nA          133.6 nA          167.0 nA          156.3 nA          ``calibrate``
+Residual offset, worst of 20       at most 200 nA    135.5 nA          119.9 nA          135.4 nA          156.3 nA          ``calibrate``
 Untrimmed offset, 20 samples       reported          -1756 to 1620 nA  -1258 to 1743 nA  -2658 to 1681 nA  -1404 to 1343 nA  ``calibrate``
 Untrimmed, mean +/- 3 sigma        within 3544 nA    -2404 to 3021 nA  -1846 to 2919 nA  -3437 to 3343 nA  -1927 to 2569 nA  ``calibrate``
 Nominal offset at code 32          within 500 nA     96.5 nA           369.9 nA          -320.9 nA         140.7 nA          ``rin``
 Trim step                          119 to 131 nA     125.7 nA          123.8 nA          129.5 nA          124.4 nA          ``converge``
-Residual at codes 1 and 62         at most 200 nA    2.1, 1.5 nA       0.9, 0.8 nA       3.7, 2.8 nA       2.1, 1.3 nA       ``converge``
+Residual at codes 1 and 62         at most 200 nA    2.1, 1.5 nA       0.9, 0.8 nA       3.7, 2.7 nA       2.1, 1.3 nA       ``converge``
 Drift, 27 C to 0 and 100 C         at most 1 uA      0.41 uA                                                                 ``drift``
 DC input resistance, 0 to 20 uA    at most 10 kohm   1.37 kohm         1.29 kohm         1.63 kohm         1.72 kohm         ``rin``
 vcn below vdd                      at least 0.2 V    0.443 V           0.205 V           0.716 V           0.285 V           ``rin``
@@ -220,43 +221,44 @@ the operating-point fallback).
 
 The supply current of each block while comparing is listed below. Each
 figure is the mean over the decision window of the ``channel`` bench (the
-16 steps about the threshold and the 0 and 20 uA slots, clock running),
-the same window as the power row, on the nominal sample (``signoff sim``
-runs on 2026-12-26). A schematic block's current is the sum of the channel
-currents of its PMOS devices with their source on ``vdd``. The extracted
-core has no blocks inside, so its current is what the other blocks leave of
-the channel's supply current. The core's three blocks are split in a run on
-the schematic core (``signoff sim`` with ``--schematic --at
-core_blocks=1``), where the blocks add up to the measured supply current
-within 0.13 uA. The fast cold corner is the
-crossing ``ff_cold_hv`` (fast MOS, 1.32 V, 0 C, best-case resistors and
-capacitors) of the record of the corner crossings. The schematic run there
-stopped with a time step too small during the decisions, so the core's
-split is missing at that corner (design note on the time step of the
+16 steps about the threshold and the 0 and 20 uA slots, clock running), the
+same window as the power row, on the nominal sample. The figures at tt come
+from the sign-off run named above, and those at the crossing ``ff_cold_hv``
+(fast MOS, 1.32 V, 0 C, best-case resistors and capacitors) from the run of
+``make crossings`` on 2026-12-26, both with the extracted core. A schematic
+block's current is the sum of the channel currents of its PMOS devices with
+their source on ``vdd``. The extracted core has no blocks inside, so its
+current is what the other blocks leave of the channel's supply current. The
+core's three blocks are split in a ``channel`` run on the schematic core at
+tt (``signoff sim`` with ``--schematic --at core_blocks=1``), where they add
+up to the measured supply current within 0.13 uA. The same run at
+``ff_cold_hv`` stopped with a time step too small during the decisions, so
+the core's split is missing there (design note on the time step of the
 channel bench at ff_cold_hv).
 
 ===================================  ============  ============  ======================================
 Block                                tt            ff_cold_hv    Run
 ===================================  ============  ============  ======================================
-Core, extracted                      72.9 uA       80.3 uA       ``channel``, extracted core
+Core                                 72.9 uA       80.2 uA       ``channel``, extracted core
 Comparator stage (M3)                20.1 uA       stopped       ``channel``, schematic core
 Threshold mirror                     0             0             no device on ``vdd``
 Bias generator                       52.9 uA       stopped       ``channel``, schematic core
 Calibration switch                   0.08 nA       0.46 nA       ``channel``, extracted core
 Trim DAC                             12.6 uA       12.7 uA       ``channel``, extracted core
 Gain stage                           119.7 uA      184.7 uA      ``channel``, extracted core
-Flip-flop ``sg13g2_dfrbpq_1``        0.52 uA       0.58 uA       ``channel``, extracted core
+Flip-flop ``sg13g2_dfrbpq_1``        0.66 uA       0.58 uA       ``channel``, extracted core
 Input buffers, eight                 0.8 nA        3.0 nA        ``channel``, extracted core
-Channel supply current               205.8 uA      278.2 uA      ``channel``, extracted core
+Channel supply current               205.9 uA      278.2 uA      ``channel``, extracted core
 ``ith``, ``ical`` and ``ibias``      30.0 uA       30.0 uA       bench currents
-Supply power, bench currents in      283.0 uW      406.9 uW      ``channel``, extracted core
+Supply power, bench currents in      283.1 uW      406.9 uW      ``channel``, extracted core
 ===================================  ============  ============  ======================================
 
 The gain stage draws most of the supply current, because its ratioed stages
 and their replicas hold their PMOS loads on at all times. ``ical`` flows
 into the calibration switch's dump diode while the channel compares, and
 ``ith`` and ``ibias`` into the threshold mirror and the bias generator. The
-power row counts them at the supply voltage.
+power row counts them at the supply voltage. The specification states power
+at the typical corner only.
 
 6 Typical curves
 ================
@@ -411,7 +413,7 @@ sign-off run named in section 5, on the extracted core. The items listed
 below stay open, each with its reason in the project's pending list.
 
 * The delay misses its 5 ns stretch goal (8.12 ns at ss_hot)
-  and the residual offset its 80 nA stretch goal (167.0 nA at ff_hot sample 4). Stretch rows
+  and the residual offset its 80 nA stretch goal (156.3 nA at ss_hot sample 10). Stretch rows
   are printed and gate nothing.
 * At the corner crossing of the fast process at 1.08 V and 100 C, the
   saturation margin of M2 is -1.8 mV (record of the corner crossings). The

@@ -68,25 +68,28 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 ## 2 Results
 
 The figures below come from `signoff run signoff/tekcmp.toml` in a fresh-clone
-run of `.ci/run` on 2026-12-26 (commit 3dec0dd, SIGNOFF PASS for this
+run of `.ci/run` on 2026-12-26 (commit 3e3ef82, SIGNOFF PASS for this
 configuration and SIGNOFF OPEN for the core's own, whose open rows are the
 rule script's), with the core extracted from its drawn layout and the trim
 DAC, calibration switch and gain stage schematic. Offsets under mismatch use
 20 fixed-seed samples at each corner, and `calibrate` injects the channel's
-input noise during calibration. The datasheet (`doc/datasheet.rst`) gives the
+input noise during calibration, shaped as `.noise` gives it at the four
+corners. No analysis reached its operating point by ngspice's transient
+fallback. The datasheet (`doc/datasheet.rst`) gives the
 same figures with the main curves, the model's parameters and the pins.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Bench |
 |---|---|---|---|---|---|---|
 | Wrong decisions after calibration | 0 | 0 | 0 | 0 | 0 | `channel` |
 | Calibration cycles | at most 40 | 33 | 33 | 33 | 33 | `channel` |
-| Supply power while comparing | at most 400 uW | 283.0 uW | | | | `channel` |
+| Supply power while comparing | at most 400 uW | 283.1 uW | | | | `channel` |
 | Residual after a real power-up | at most 200 nA | 35.3 nA | 48.9 nA | 2.9 nA | 46.8 nA | `channel` |
-| Bias and trim DAC settled after the supply ramp | at most 4 us | 1.58 us | 1.74 us | 1.35 us | 1.93 us | `startup` |
-| Residual offset, worst of 20 samples | at most 200 nA | 127.4 nA | 133.6 nA | 167.0 nA | 156.3 nA | `calibrate` |
+| Bias and trim DAC settled after the supply reaches 1.08 V, 200 ns ramp | at most 4 us | 1.49 us | 1.63 us | 1.48 us | 1.84 us | `startup` |
+| The same after 1.08 V and the ramp's end, 20 us ramp | at most 2 us | 0 | 0 | 0 | 0 | `startup` |
+| Residual offset, worst of 20 samples | at most 200 nA | 135.5 nA | 119.9 nA | 135.4 nA | 156.3 nA | `calibrate` |
 | Untrimmed offset, shunt and its compensation included | reported | -1756 to 1620 nA | -1258 to 1743 nA | -2658 to 1681 nA | -1404 to 1343 nA | `calibrate` |
 | Untrimmed offset, mean plus and minus 3 sigma | within 3544 nA | -2404 to 3021 nA | -1846 to 2919 nA | -3437 to 3343 nA | -1927 to 2569 nA | `calibrate` |
-| Converge low and high, residual | at most 200 nA | 2.1, 1.5 nA | 0.9, 0.8 nA | 3.7, 2.8 nA | 2.1, 1.3 nA | `converge` |
+| Converge low and high, residual | at most 200 nA | 2.1, 1.5 nA | 0.9, 0.8 nA | 3.7, 2.7 nA | 2.1, 1.3 nA | `converge` |
 | Converge low and high, codes | at most 3, at least 60 | 1, 62 | 1, 62 | 1, 62 | 1, 62 | `converge` |
 | Trim step | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.5 nA | 124.4 nA | `converge` |
 | Drift from 27 C to 0 C and 100 C, worst of 10 samples | at most 1 uA | 0.41 uA | | | | `drift` |
@@ -137,9 +140,12 @@ and the FSM's flow:
 
     make test
 
-A whole `.ci/run` from a fresh clone took 43 min 5 s on 8 cores (run of
-2026-12-26 named in section 2), against an aim of 30 minutes, which stays
-open in `signoff/pending`.
+A whole `.ci/run` from a fresh clone, with an empty HOME, took 20 min 36 s
+on 8 cores and 143 min 44 s of CPU time, user plus sys as `time` prints it
+for the whole run (run of 2026-12-26 named in section 2). The budget is
+25 minutes on 8 cores and 180 CPU-minutes, so that a 2-core machine
+finishes within 120 minutes. The 80 `calibrate` runs take most of it; the
+design note on the benches' run time gives the cost of each bench.
 
 `rst_n` must stay low until 3 us after the supply reaches 1.08 V, with
 `ibias` present, and until the supply has ended its ramp. The bias and the
