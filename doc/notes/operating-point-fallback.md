@@ -146,3 +146,36 @@ deck).
 The sweeps of the channel, calibrate, converge and drift benches still start
 three points before their range (see the note on the false trip at the start
 of a sweep). The lead points cost little and are left in place.
+
+## 5 Whole deck and a fourth attempt
+
+With the shaped noise and the search transient at reltol=1e-3 merged, a
+fresh-clone CI run of 3e3ef82 ran every bench at the four corners, the
+calibrate bench on samples 1 to 20 at each, without the transient fallback
+(no fallback in any ngspice log of its sign-off and fault runs), and so did
+every bench of `make crossings` at its six crossings. The startup bench,
+timed from the supply's crossing of 1.08 V, settled in 1.49, 1.63, 1.48 and
+1.84 us at tt, ss_cold, ff_hot and ss_hot in that run.
+
+Over 40 samples at ss_hot on that deck (run `cal40_ss_hot`), samples 21 and
+28 give no figure. Sample 28 fails in the search transient's operating
+point, sample 21 in the first point of its code-32 sweep. A fourth attempt
+was made on scratch copies of those two decks, each analysis alone in plain
+ngspice:
+
+| Change | Sample 21, sweep point | Sample 28, transient |
+|---|---|---|
+| none | fallback fails | fallback fails |
+| nodeset of the start-up detector off (`sx` at 0, `sxb` at vdd) | gmin stepping | fallback fails |
+| the same with reltol=1e-4 | | fallback fails |
+| the same with `gminsteps=100` | | fallback fails |
+| the same and `vcg` at 0.60 V | | gmin stepping |
+| the same and `vcg` at 0.45, 0.55 or 0.73 V | | fallback fails |
+
+Only a nodeset of `vcg` within about 10 mV of its solution (0.606 V at
+ss_hot) brought sample 28 through, while `vcg` lies between 0.43 V
+(ff_hot) and 0.73 V (ss_cold) over the corners. A fixed value would only
+move the failure, as the three deck variants above did, so none of this
+was put into the benches, and the two samples stay in the pending list.
+A nodeset taken from a converged operating point of the core alone in the
+same run, before the whole channel is solved, was not tried.
