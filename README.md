@@ -144,8 +144,8 @@ A whole `.ci/run` from a fresh clone, with an empty HOME, took 20 min 36 s
 on 8 cores and 143 min 44 s of CPU time, user plus sys as `time` prints it
 for the whole run (run of 2026-12-26 named in section 2). The budget is
 25 minutes on 8 cores and 180 CPU-minutes, so that a 2-core machine
-finishes within 120 minutes. The 80 `calibrate` runs take most of it; the
-design note on the benches' run time gives the cost of each bench.
+finishes within 120 minutes. The 80 `calibrate` runs take most of it, and
+the design note on the benches' run time gives the cost of each bench.
 
 `rst_n` must stay low until 3 us after the supply reaches 1.08 V, with
 `ibias` present, and until the supply has ended its ramp. The bias and the
