@@ -179,3 +179,17 @@ move the failure, as the three deck variants above did, so none of this
 was put into the benches, and the two samples stay in the pending list.
 A nodeset taken from a converged operating point of the core alone in the
 same run, before the whole channel is solved, was not tried.
+
+A fifth attempt started the calibrate bench with a power-up pass: a 2.6 us
+transient from 0 V with the FSM's reset levels, whose operating point is
+trivial, and then a nodeset of 19 nodes of the bias generator (`vcg`,
+`vbp`, `vbpc`, `vcn`, `vcas`, the replica amplifier, the replica and the
+start-up detector) at the levels that it reached, for every later analysis.
+A nodeset of `vcg` and the detector alone left sample 22 failing (run
+`cal40b_ss_hot`). With the 19 nodes, every operating point of the 40
+samples at ss_hot converged without the fallback (run `cal40c_ss_hot`), but
+two runs stopped with a time step too small in a transient: sample 30 in
+the search transient at 517 ns, and sample 32 in the power-up pass at
+214 ns at the clock buffer's input. The pass also costs about 10 s a run.
+It was not put into the bench, because CI's 80 runs were not shown to
+finish with it, and the two samples stay in the pending list.
