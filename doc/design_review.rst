@@ -526,7 +526,7 @@ that later part, and stand in the pending list until it is built.
        source stepping could not pass, and the lower current keeps it
        from the fold (design note on the operating-point fallback). Not
        met in full: over 40 samples at ``ss_hot`` samples 21 and 28 still
-       give no figure after four recorded attempts, and the case
+       give no figure after five recorded attempts, and the case
        stays in the pending list.
      - the ngspice logs of the sign-off run and of the crossings, with no
        transient fallback; ``make calibrate-40`` for the 40 samples.
