@@ -191,5 +191,13 @@ samples at ss_hot converged without the fallback (run `cal40c_ss_hot`), but
 two runs stopped with a time step too small in a transient: sample 30 in
 the search transient at 517 ns, and sample 32 in the power-up pass at
 214 ns at the clock buffer's input. The pass also costs about 10 s a run.
-It was not put into the bench, because CI's 80 runs were not shown to
-finish with it, and the two samples stay in the pending list.
+Run again with the power-up pass at the bench's reltol=1e-4 and a 2 ns
+longest step (run `cal40d_ss_hot`), samples 30 and 32 finished, but the
+search transient's operating point of sample 39 failed in gmin stepping,
+source stepping and the fallback, with the nodeset in place. The nodeset
+came from the power-up's last point, `vcg` at 0.6053 V. The pass was not
+put into the bench, because it only moved the failure to another sample,
+and the two samples of the present bench stay in the pending list. The
+operating point at ss_hot needs a change that makes it well conditioned,
+most likely in the replica loop and its start-up boost, rather than a
+better first guess.
