@@ -135,7 +135,8 @@ ss_hot      1.84 us      0
 ==========  ===========  ===========
 
 The ``channel`` bench with the 20 us ramp (``--at t_ramp=20u``, extracted
-core, nominal sample) calibrated in 33 cycles with no wrong decision at
+core, nominal sample, ``signoff sim`` runs of 2026-12-26 made before the
+bench references of the design note on the operating-point fallback) calibrated in 33 cycles with no wrong decision at
 ss_cold (residual 48.9 nA) and at ff_hot (residual 2.9 nA). In that run
 ``rst_n`` was released 3 us after the crossing without waiting for the end
 of the ramp, so at ff_hot the supply was still rising for 0.64 us after the
