@@ -64,6 +64,7 @@ foreach slow 0 1
   * supply crossing and final values
   * A failed meas keeps the value set here, which marks the run invalid.
   let t_supply = -1
+  let vdd_final = -1
   let t_top = -1
   let vcg_final = -1
   let idac_final = -1
