@@ -65,6 +65,7 @@ gnoise   in           0            noise_out 0 1u
 .control
 save v(half) v(cmp) v(ith) v(ical) v(fsm_done) v(fsm_code5) v(fsm_code4)
 + v(fsm_code3) v(fsm_code2) v(fsm_code1) v(fsm_code0) i(vcol) i(vith)
+save v(xdut.xcore.vcg)
 
 * -----------------------------------------------------------------------------
 * Calibration
@@ -171,6 +172,22 @@ else
   else
     echo "Error: the swept code $swept_code differs from the FSM code $fsm_code"
   end
+end
+
+* -----------------------------------------------------------------------------
+* Bias during the search
+* -----------------------------------------------------------------------------
+
+* vcg at the reset release and at the code read. Both start at zero, so a
+* failed measurement prints no shift.
+setplot tran1
+let vcg_release = 0
+let vcg_read = 0
+meas tran vcg_release find v(xdut.xcore.vcg) at=100n
+meas tran vcg_read    find v(xdut.xcore.vcg) at=1770n
+if (vcg_release gt 0) & (vcg_read gt 0)
+  let vcg_shift_mv = 1e3 * (vcg_read - vcg_release)
+  print vcg_shift_mv
 end
 .endc
 .end
