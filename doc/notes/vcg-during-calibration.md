@@ -76,5 +76,28 @@ column data make in operation, and the first decisions after `done` see a
 This is a dynamic error of the comparator at any large step of `in`, not one
 of calibration.
 
+## 4 Other corners
+
+The same picture holds at tt and ff_hot. The settled `vcg` of sample 1 is
+the same within 0.01 uV with `cal` high or low and at every code tried, and
+a forced offset of 1 mV moves the trip by 276 nA at tt and 229 nA at ff_hot
+(scratch runs `build/scr/dctt` and `build/scr/dcff`). The table below gives
+`vcg` against its settled value in the bench as it is (sample 1, scratch runs
+`build/scr/ptt` and `build/scr/pff`, with noise).
+
+| Corner | MSB | Later bits | Read |
+|---|---|---|---|
+| tt | -18 uV (-5 nA) | 18 uV (5 nA) | -274 uV (-76 nA) |
+| ff_hot | -28 uV (-6 nA) | 6 uV (1.3 nA) | -355 uV (-81 nA) |
+| ss_hot | -131 uV (-28 nA) | 7 uV (1.5 nA) | -439 uV (-95 nA) |
+
+## 5 Figure
+
 `calibrate` prints `vcg_release` and `vcg_read` from the search transient and
-their difference as `vcg_shift_mv`.
+their difference as `vcg_shift_mv`. The shift is set by the step of `in`
+30 ns before the read and by the start of the bench, not by a drift. Over
+samples 1 to 4 it is -0.28 to -0.34 mV at ss_hot, -0.20 to -0.25 mV at tt and
+-0.40 to -0.45 mV at ff_hot (extracted core, runs `build/vcgfig_sshot`,
+`build/vcgfig_tt` and `build/vcgfig_ff_hot`). The residual offsets at ss_hot
+are unchanged by the added measurement (42.25, 30.02, 10.91 and 94.98 nA,
+runs `build/base_sshot` and `build/vcgfig_sshot`).
