@@ -16,23 +16,35 @@
 * Every ratioed device is one unit (0.4u/1u NMOS, 0.3u/0.7u PMOS) repeated,
 * so each stage and each replica trips at the same level.
 
-XN1  stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ two units halve the stage's output time constant
+* Stage 1 is six units, because its trip mismatch to the replica was the
+* largest part of the untrimmed offset. Larger units at the same W/L would
+* slow every ratioed stage that must copy them, while more units also
+* drive stage 2 harder.
+XN1  stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u $ a third of the trip variance of a two-unit stage
 XN1B stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XN1C stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XN1D stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XN1E stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XN1F stage1 b    vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XP1  stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 9 uA a unit at tt, puts the trip near 0.7 V
 XP1B stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1C stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1D stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1E stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP1F stage1 vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * -----------------------------------------------------------------------------
 * Input load
 * -----------------------------------------------------------------------------
 
-* b is tied through about 10 kohm to a replica of stage 1 biased at its own
-* trip. A 1 uA step then moves b by only about 10 mV, so neither cascode
+* b is tied through about 12 kohm to a replica of stage 1 biased at its own
+* trip. A 1 uA step then moves b by only about 12 mV, so neither cascode
 * of the comparator stage leaves saturation and the step is resolved at the
 * RC of b rather than by slewing out of triode. The replica's mismatch to
 * stage 1 appears as offset divided by the resistance, which calibration
 * removes.
 * The replica is four units, so its diode adds about 6 kohm rather than
-* 24 kohm at ss_hot, where b then sees 16 kohm in place of 47 kohm.
+* 24 kohm at ss_hot, where b then sees 18 kohm in place of 47 kohm.
 XN1RA vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XN1RB vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XN1RC vref   vref vss vss sg13_lv_nmos w=0.4u  l=1u   as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -41,7 +53,7 @@ XP1RA vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.2
 XP1RB vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP1RC vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP1RD vref   vss  vdd vdd sg13_lv_pmos w=0.3u  l=0.7u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRL  b      vref vss rhigh w=0.5u l=3u  $ 6 squares, about 10 kohm at tt; 7 um gave 9.8 ns at ss_hot with the four-unit replica
+XRL  b      vref vss rhigh w=0.5u l=3.5u $ 7 squares, about 12 kohm at tt; 3 um gave more offset from the trip mismatch and 0.2 ns less at ss_hot
 
 * -----------------------------------------------------------------------------
 * Calibration bandwidth
