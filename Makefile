@@ -63,13 +63,14 @@ calibrate-40: rtl layout
 	signoff sim signoff/tekcmp.toml calibrate --corner $(CALIBRATE_CORNERS) --samples 40 --out build/calibrate-40
 
 # Untrimmed offset over 40 samples at every lock corner, a DC record outside
-# CI. The table is printed even when a corner misses the aim.
+# CI. signoff's lines give each corner's spread and sigma, and the values
+# table its mean minus and plus three sigma, also where a corner misses.
 OFFSET_RUN := build/offset-40
 offset-40: rtl layout
 	@signoff sim offset/offset.toml untrimmed --corner tt,ss_cold,ff_hot,ss_hot \
 	  --samples 40 -j 3 --out $(OFFSET_RUN) > $(OFFSET_RUN).log 2>&1; \
 	status=$$?; grep -E '^(row|untrimmed )' $(OFFSET_RUN).log; \
-	$(TCLSH) offset/summary.tcl $(OFFSET_RUN)/spec/values.csv untrimmed_spread && exit $$status
+	grep '^untrimmed_spread,' $(OFFSET_RUN)/spec/values.csv; exit $$status
 
 # Residual over 1000 draws and the trim transfer, on the model with each
 # corner's parameters and offset spread from a whole sign-off run

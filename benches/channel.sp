@@ -70,8 +70,9 @@ save v(clk) v(half) v(rst_n) v(dout) v(cmp) v(pattern) v(ith) v(ical) v(vdd)
 * current is counted as the core's. unaccounted_ua of a core_blocks=1 run
 * shows one that is missing.
 set calsw_devices  = ( xcalsw.xmip )
-set gain_devices   = ( xgain.xp1 xgain.xp1b xgain.xp1ra xgain.xp1rb xgain.xp1rc xgain.xp1rd
-+ xgain.xpci xgain.xp1p xgain.xp2a xgain.xp2b xgain.xp3 xgain.xp4 )
+set gain_devices   = ( xgain.xp1 xgain.xp1b xgain.xp1c xgain.xp1d xgain.xp1e xgain.xp1f
++ xgain.xp1ra xgain.xp1rb xgain.xp1rc xgain.xp1rd xgain.xpci xgain.xp1p xgain.xp2a
++ xgain.xp2b xgain.xp3 xgain.xp4 )
 set dac_devices    = ( xdac.xmip0 xdac.xmip1 xdac.xmip2 xdac.xmip3 xdac.xmip4 xdac.xmip5
 + xdac.xmipr xdac.xmks xdac.xmppl xdac.xmds xdac.xmdip xdac.xmpcd xdac.xua0.xms xdac.xua1.xms )
 foreach bit 0 1 2 3 4 5
