@@ -75,23 +75,23 @@ save v(half) v(cmp) v(ith) v(ical) v(fsm_done) v(fsm_code5) v(fsm_code4)
 * nanoamperes. trtol stays at the 1 that ngspice sets for XSPICE devices,
 * because xtrtol=7 stopped one run of 20 with a time step too small.
 option reltol=1e-3
-tran 1n 1780n
+tran 1n 2080n
 option reltol=1e-4
 
 * The code counts only when done rose before it was read.
 let t_done = 0
 meas tran t_done when v(fsm_done)=v(half) rise=1 from=100n
-meas tran done_read find v(fsm_done) at=1770n
-meas tran level find v(half) at=1770n
-let done_ok = (t_done gt 100n) & (t_done lt 1770n) & (done_read gt level)
+meas tran done_read find v(fsm_done) at=2070n
+meas tran level find v(half) at=2070n
+let done_ok = (t_done gt 100n) & (t_done lt 2070n) & (done_read gt level)
 set done_ok = $&done_ok
 
-meas tran code5 find v(fsm_code5) at=1770n
-meas tran code4 find v(fsm_code4) at=1770n
-meas tran code3 find v(fsm_code3) at=1770n
-meas tran code2 find v(fsm_code2) at=1770n
-meas tran code1 find v(fsm_code1) at=1770n
-meas tran code0 find v(fsm_code0) at=1770n
+meas tran code5 find v(fsm_code5) at=2070n
+meas tran code4 find v(fsm_code4) at=2070n
+meas tran code3 find v(fsm_code3) at=2070n
+meas tran code2 find v(fsm_code2) at=2070n
+meas tran code1 find v(fsm_code1) at=2070n
+meas tran code0 find v(fsm_code0) at=2070n
 let code_fsm = 32*(code5 gt level) + 16*(code4 gt level) + 8*(code3 gt level) + 4*(code2 gt level) + 2*(code1 gt level) + (code0 gt level)
 meas tran v_ith  find v(ith)  at=1500n
 meas tran v_ical find v(ical) at=1500n

@@ -5,8 +5,11 @@
 `timescale 1ns/1ps
 
 module tekcmp_cal_fsm #(
-  parameter int CYCLES_PER_BIT = 5,    // 1 to 16
-  parameter int SETTLE_CYCLES  = 0     // 0 to 15, after the 2 of the reset synchroniser
+  parameter int SETTLE_CYCLES = 0,  // 0 to 15, after the 2 of the reset synchroniser
+  parameter int SETTLE_MSB    = 1,  // edge of the first sample, bit 5
+  parameter int SETTLE_COARSE = 3,  // the same, bit 4
+  parameter int SETTLE_FINE   = 2,  // the same, bits 3 to 0
+  parameter int VOTES         = 3   // samples of each bit, odd, 1 to 7
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -23,14 +26,42 @@ module tekcmp_cal_fsm #(
   logic [5:0] trial;
   logic       settling;
   logic       dout_q;
+  logic [2:0] highs;
+  logic [3:0] tally;
+  logic       high;
   logic [5:0] next_code;
+
+  // ---------------------------------------------------------------------------
+  // Bit schedule
+  // ---------------------------------------------------------------------------
+
+  // Each bit starts at edge 0 with its trial code. The channel's flip-flop
+  // samples cmp on consecutive edges from the bit's first sample edge, and
+  // the noise at the input can turn any one sample. A sample reaches dout_q
+  // two edges later, so the decision falls two edges after the last sample.
+  // The 2 uA step into bit 4 settles on b only after three cycles at ss_hot,
+  // while the steps into bits 3 to 0 are 1 uA or less and are sampled from
+  // edge 2. The MSB trial stands from reset, so its samples start at edge 1.
+  function automatic logic [3:0] last_count(input logic [5:0] bit_mask);
+    int first_edge;
+    if (bit_mask[5])      first_edge = SETTLE_MSB;
+    else if (bit_mask[4]) first_edge = SETTLE_COARSE;
+    else                  first_edge = SETTLE_FINE;
+    return 4'(first_edge + VOTES);
+  endfunction
 
   // Decision
   // A high dout means the trim sources too much current, so the trial bit is
-  // cleared. The next trial bit is set in the same edge.
-  assign next_code = (dout_q ? (code & ~trial) : code) | (trial >> 1);
+  // cleared when most samples of the bit read high. The next trial bit is set
+  // in the same edge.
+  assign tally     = 4'(highs) + 4'(dout_q);
+  assign high      = (2 * int'(tally)) > VOTES;
+  assign next_code = (high ? (code & ~trial) : code) | (trial >> 1);
 
+  // ---------------------------------------------------------------------------
   // Channel decision register
+  // ---------------------------------------------------------------------------
+
   // dout comes from the channel's own flip-flop, which may still be leaving a
   // metastable state, so it is used only after this second register.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -38,7 +69,10 @@ module tekcmp_cal_fsm #(
     else        dout_q <= dout;
   end
 
+  // ---------------------------------------------------------------------------
   // Reset release
+  // ---------------------------------------------------------------------------
+
   // rst_n may rise at any time against clk, so the search waits two edges for
   // a synchronised copy. The search registers hold their reset values while
   // that copy is low, and dout_q takes dout, which the channel's flip-flop
@@ -49,15 +83,20 @@ module tekcmp_cal_fsm #(
     else        released <= {released[0], 1'b1};
   end
 
+  // ---------------------------------------------------------------------------
   // Search sequence
+  // ---------------------------------------------------------------------------
+
   // The count runs down to zero once per bit. Reset loads the settling
   // length, so the first zero marks edge 0 of the MSB, whose trial is already
-  // applied from reset. Later zeros are decisions on the bit in trial.
+  // applied from reset. Later zeros are decisions on the bit in trial, and
+  // the samples of a voted bit are counted on the edges just before.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count    <= 4'(SETTLE_CYCLES);
       trial    <= 6'b100000;
       settling <= 1'b1;
+      highs    <= 3'd0;
       code     <= 6'b100000;
       cal      <= 1'b1;
       round    <= 1'b1;
@@ -66,21 +105,23 @@ module tekcmp_cal_fsm #(
     end else if (released[1] && !done) begin
       if (count != 4'd0) begin
         count <= count - 4'd1;
+        if (!settling && int'(count) < VOTES)
+          highs <= highs + 3'(dout_q);
+      end else if (settling) begin
+        settling <= 1'b0;
+        count    <= last_count(trial);
       end else begin
-        count <= 4'(CYCLES_PER_BIT - 1);
-        if (settling) begin
-          settling <= 1'b0;
-        end else begin
-          code  <= next_code;
-          trial <= trial >> 1;
+        code  <= next_code;
+        trial <= trial >> 1;
+        count <= last_count(trial >> 1);
+        highs <= 3'd0;
 
-          // release after the LSB
-          if (trial[0]) begin
-            cal    <= 1'b0;
-            round  <= 1'b0;
-            col_en <= 1'b1;
-            done   <= 1'b1;
-          end
+        // release after the LSB
+        if (trial[0]) begin
+          cal    <= 1'b0;
+          round  <= 1'b0;
+          col_en <= 1'b1;
+          done   <= 1'b1;
         end
       end
     end

@@ -7,7 +7,7 @@
 module tekcmp_fsm_model_tb;
 
   localparam real PERIOD    = 50.0;
-  localparam int  DONE_EDGE = 33;
+  localparam int  DONE_EDGE = 39;
   localparam real I_TH      = 10.0e-6;
   localparam real I_BIAS    = 10.0e-6;
 

@@ -62,7 +62,7 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 | Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 23 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed, start-up pull-down on the unit gates |
 | Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, four-unit stage-1 replica and load resistor on `b`, 1.4 pF MIM switched onto `b` while `cal` is high and held at a replica level while it is low |
 | Channel | `tekcmp_channel` | all of the above, `sg13g2_dfrbpq_1`, `sg13g2_buf_1` on every FSM input |
-| Calibration FSM | `tekcmp_cal_fsm` | two-stage reset synchroniser (the settling at code 32), six bits of five cycles, release: 33 cycles |
+| Calibration FSM | `tekcmp_cal_fsm` | two-stage reset synchroniser (the settling at code 32), each bit decided by the majority of three samples, the MSB in five cycles, bit 4 in seven and bits 3 to 0 in six, release: 39 cycles |
 | Channel model | `model/tekcmp_channel.sv` | real-number SystemVerilog model, parameters from the `model` bench's block runs |
 
 ## 2 Results
