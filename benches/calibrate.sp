@@ -71,12 +71,13 @@ save v(xdut.xcore.vcg)
 * Calibration
 * -----------------------------------------------------------------------------
 
-* The search transient runs at ngspice's default tolerance, with a 1 ns
+* The search transient runs at ngspice's default tolerance, with a 0.5 ns
 * longest step. The trip sweeps return to reltol=1e-4, because they resolve
 * nanoamperes. trtol stays at the 1 that ngspice sets for XSPICE devices,
-* because xtrtol=7 stopped one run of 20 with a time step too small.
+* because xtrtol=7 stopped one run of 20 with a time step too small. A 1 ns
+* longest step stopped two of 20 runs at ss_cold the same way.
 option reltol=1e-3
-tran 1n 2080n
+tran 1n 2080n 0 0.5n
 option reltol=1e-4
 
 * The code counts only when done rose before it was read.
@@ -184,7 +185,7 @@ setplot tran1
 let vcg_release = 0
 let vcg_read = 0
 meas tran vcg_release find v(xdut.xcore.vcg) at=100n
-meas tran vcg_read    find v(xdut.xcore.vcg) at=1770n
+meas tran vcg_read    find v(xdut.xcore.vcg) at=2070n
 if (vcg_release gt 0) & (vcg_read gt 0)
   let vcg_shift_mv = 1e3 * (vcg_read - vcg_release)
   print vcg_shift_mv

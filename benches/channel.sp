@@ -33,8 +33,12 @@ rrst    rst_src rst_n 1k
 * -----------------------------------------------------------------------------
 
 * The pattern is in volts standing for microamps: 16 steps of 1 uA either
-* side of the threshold, then 0 and 20 uA, one every 200 ns from 2.1 us after
-* the release. The cells conduct only while col_en is high. The column stands
+* side of the threshold, then 0 and 20 uA, 9 uA straight after 20 uA, 0 uA
+* and 11 uA straight after 0 uA, one every 200 ns from 2.1 us after the
+* release. The full-scale swings couple about 0.4 mV into vcg through the
+* gate of M2, which the replica loop restores only within about 0.7 us, so
+* the decisions 1 uA from the threshold straight after them carry that
+* error. The cells conduct only while col_en is high. The column stands
 * at 11 uA from the start, so the first clock edge after release also decides
 * 1 uA from the threshold, while the half-LSB sink is being steered away.
 vpat    pattern 0 pwl(0 11 1800n 11
@@ -43,7 +47,8 @@ vpat    pattern 0 pwl(0 11 1800n 11
 + 3200.5n  9  3400n   9 3400.5n 9 3600n  9  3600.5n 11  3800n 11  3800.5n 11
 + 4000n    11  4000.5n 11 4200n 11 4200.5n 9 4400n  9  4400.5n 11  4600n 11
 + 4600.5n   9  4800n  9  4800.5n 9 5000n  9  5000.5n 0   5200n  0  5200.5n 20
-+ 5400n    20) td={t_release + 300n}
++ 5400n    20  5400.5n 9 5600n  9  5600.5n 0 5800n  0  5800.5n 11 6000n 11)
++ td={t_release + 300n}
 bcol    col_ref 0 i = 1e-6 * v(pattern) * v(fsm_col_en) / {vdd}
 xcol    col_src col_ref vddb tb_isource_fast
 vcol    col_src in 0
@@ -111,7 +116,7 @@ end
 
 let t_read    = t_release + 2050n
 let t_pattern = t_release + 2100n
-let t_stop    = t_release + 5700n
+let t_stop    = t_release + 6300n
 let t_clock   = t_release + 0.2n
 
 * The power-up and search transient runs at ngspice's default tolerance, with
@@ -240,11 +245,11 @@ if $done_ok = 1
   * the first decision after release
   * linearize starts a new plot, so the figures above are printed first
   linearize v(dout) v(half)
-  let expect = vector(18)
-  compose expect values 1 0 1 1 0 0 1 0 0 1 1 1 0 1 0 0 0 1
+  let expect = vector(21)
+  compose expect values 1 0 1 1 0 0 1 0 0 1 1 1 0 1 0 0 0 1 0 0 1
   let wrong = $release_wrong
   let slot = 0
-  while slot lt 18
+  while slot lt 21
     let first = floor((t_release + 2145n + slot * 200n) / 1n)
     let last  = floor((t_release + 2295n + slot * 200n) / 1n)
     let high_first = v(dout)[first] gt v(half)[first]

@@ -68,7 +68,7 @@ XNCI calb   cal  vss vss sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.2
 XPCI calb   cal  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XNCS b      cal  bcal vss sg13_lv_nmos w=4u   l=0.5u  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ wide, so its resistance stays well below that of b and the capacitor still filters the noise
 XPCS b      calb bcal vdd sg13_lv_pmos w=4u   l=0.5u  as=1.36p  ad=1.36p  ps=8.68u pd=8.68u $ passes b near 0.7 V where the NMOS half is weak at ss_cold
-XCCAL bcal  vss  cap_cmim w=30u l=30u $ scaled with the resistance on b, so the calibration RC stays about 25 ns at ss_hot
+XCCAL bcal  vss  cap_cmim w=30u l=30u $ scaled with the resistance on b, so b settles within the bit time at the slow corners
 
 * precharge
 * While cal is low the capacitor is held at vpre, a one-unit diode at the
