@@ -70,12 +70,13 @@ save v(half) v(cmp) v(ith) v(ical) v(fsm_done) v(fsm_code5) v(fsm_code4)
 * Calibration
 * -----------------------------------------------------------------------------
 
-* The search transient runs at ngspice's default tolerance, with a 1 ns
+* The search transient runs at ngspice's default tolerance, with a 0.5 ns
 * longest step. The trip sweeps return to reltol=1e-4, because they resolve
 * nanoamperes. trtol stays at the 1 that ngspice sets for XSPICE devices,
-* because xtrtol=7 stopped one run of 20 with a time step too small.
+* because xtrtol=7 stopped one run of 20 with a time step too small. A 1 ns
+* longest step stopped two of 20 runs at ss_cold the same way.
 option reltol=1e-3
-tran 1n 2080n
+tran 1n 2080n 0 0.5n
 option reltol=1e-4
 
 * The code counts only when done rose before it was read.

@@ -6,10 +6,9 @@
 
 module tekcmp_cal_fsm #(
   parameter int SETTLE_CYCLES = 0,  // 0 to 15, after the 2 of the reset synchroniser
-  parameter int SETTLE_MSB    = 1,  // edge of the first sample, bit 5
-  parameter int SETTLE_COARSE = 3,  // the same, bit 4
+  parameter int SETTLE_COARSE = 3,  // edge of the first sample, bits 5 and 4
   parameter int SETTLE_FINE   = 2,  // the same, bits 3 to 0
-  parameter int VOTES         = 3   // samples of each bit, odd, 1 to 7
+  parameter int VOTES         = 3   // samples of bits 5 and 3 to 0, odd, 1 to 7
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -40,14 +39,18 @@ module tekcmp_cal_fsm #(
   // the noise at the input can turn any one sample. A sample reaches dout_q
   // two edges later, so the decision falls two edges after the last sample.
   // The 2 uA step into bit 4 settles on b only after three cycles at ss_hot,
-  // while the steps into bits 3 to 0 are 1 uA or less and are sampled from
-  // edge 2. The MSB trial stands from reset, so its samples start at edge 1.
+  // and so does the bias after a short reset, so bits 5 and 4 are sampled
+  // from edge 3. The steps into bits 3 to 0 are 1 uA or less and are sampled
+  // from edge 2. Bit 4 keeps one sample to stay within 40 cycles, because
+  // its trials lie 2 uA from mid-scale, where few channels need it.
+  function automatic int samples_of(input logic [5:0] bit_mask);
+    return bit_mask[4] ? 1 : VOTES;
+  endfunction
+
   function automatic logic [3:0] last_count(input logic [5:0] bit_mask);
     int first_edge;
-    if (bit_mask[5])      first_edge = SETTLE_MSB;
-    else if (bit_mask[4]) first_edge = SETTLE_COARSE;
-    else                  first_edge = SETTLE_FINE;
-    return 4'(first_edge + VOTES);
+    first_edge = (bit_mask[5] || bit_mask[4]) ? SETTLE_COARSE : SETTLE_FINE;
+    return 4'(first_edge + samples_of(bit_mask));
   endfunction
 
   // Decision
@@ -55,7 +58,7 @@ module tekcmp_cal_fsm #(
   // cleared when most samples of the bit read high. The next trial bit is set
   // in the same edge.
   assign tally     = 4'(highs) + 4'(dout_q);
-  assign high      = (2 * int'(tally)) > VOTES;
+  assign high      = (2 * int'(tally)) > samples_of(trial);
   assign next_code = (high ? (code & ~trial) : code) | (trial >> 1);
 
   // ---------------------------------------------------------------------------
@@ -105,7 +108,7 @@ module tekcmp_cal_fsm #(
     end else if (released[1] && !done) begin
       if (count != 4'd0) begin
         count <= count - 4'd1;
-        if (!settling && int'(count) < VOTES)
+        if (!settling && int'(count) < samples_of(trial))
           highs <= highs + 3'(dout_q);
       end else if (settling) begin
         settling <= 1'b0;

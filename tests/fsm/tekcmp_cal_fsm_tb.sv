@@ -9,7 +9,6 @@ module tekcmp_cal_fsm_tb;
   localparam real PERIOD    = 50.0;
   localparam int  SETTLE    = 2;
   localparam int  TAIL      = 6;
-  localparam int  VOTES     = 3;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b1;
@@ -37,9 +36,13 @@ module tekcmp_cal_fsm_tb;
   // Schedule
   // ---------------------------------------------------------------------------
 
-  // first sample edge of bit j, MSB first
+  // first sample edge and samples of bit j, MSB first
   function automatic int first_edge(int j);
-    return j == 0 ? 1 : (j == 1 ? 3 : 2);
+    return j < 2 ? 3 : 2;
+  endfunction
+
+  function automatic int votes(int j);
+    return j == 1 ? 1 : 3;
   endfunction
 
   // Edges are counted from 1 after the release. Bit j starts at its edge 0,
@@ -48,17 +51,17 @@ module tekcmp_cal_fsm_tb;
   function automatic int bit_start(int j);
     int edge_number;
     edge_number = SETTLE + 1;
-    for (int i = 0; i < j; i++) edge_number += first_edge(i) + VOTES + 1;
+    for (int i = 0; i < j; i++) edge_number += first_edge(i) + votes(i) + 1;
     return edge_number;
   endfunction
 
-  // bits of 5, 7 and four of 6 cycles
-  localparam int DONE_EDGE = SETTLE + 1 + 5 + 7 + 4 * 6;
+  // bits of 7, 5 and four of 6 cycles
+  localparam int DONE_EDGE = SETTLE + 1 + 7 + 5 + 4 * 6;
 
   // bit of a sampling edge, or -1, and the sample's index within its bit
   function automatic int sample_bit(int edge_number);
     for (int j = 0; j < 6; j++)
-      if (edge_number >= bit_start(j) + first_edge(j) && edge_number < bit_start(j) + first_edge(j) + VOTES)
+      if (edge_number >= bit_start(j) + first_edge(j) && edge_number < bit_start(j) + first_edge(j) + votes(j))
         return j;
     return -1;
   endfunction
@@ -92,12 +95,12 @@ module tekcmp_cal_fsm_tb;
 
   // Except in the clean mode, the comparator is right only for 5 ns either
   // side of each sampling edge, so the channel flip-flop shows a sample only
-  // until the next edge. One sample of each bit reads wrong in the ONE_WRONG
-  // mode (the first, middle and last in turn), and the first and last
-  // samples of the flipped bit in the OUTVOTED mode.
+  // until the next edge. One sample of each voted bit reads wrong in the
+  // ONE_WRONG mode (the first, middle and last in turn), and the first and
+  // last samples of the flipped bit in the OUTVOTED mode.
   function automatic bit planted_wrong(int j, int v);
     case (mode)
-      ONE_WRONG: return v == j % 3;
+      ONE_WRONG: return votes(j) > 1 && v == j % 3;
       OUTVOTED:  return j == flipped_bit && v != 1;
       default:   return 1'b0;
     endcase
@@ -258,9 +261,9 @@ module tekcmp_cal_fsm_tb;
         calibrate(goal, m, -1);
       end
 
-    // two wrong samples of one bit turn its decision
+    // two wrong samples of one voted bit turn its decision
     for (int flipped = 0; flipped < 6; flipped++)
-      foreach (outvoted_goals[k]) begin
+      if (votes(flipped) > 1) foreach (outvoted_goals[k]) begin
         apply_reset($sformatf("outvoted bit %0d run %0d", flipped, k));
         calibrate(outvoted_goals[k], OUTVOTED, flipped);
       end

@@ -62,7 +62,7 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 | Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 23 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed, start-up pull-down on the unit gates |
 | Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, four-unit stage-1 replica and load resistor on `b`, 1.4 pF MIM switched onto `b` while `cal` is high and held at a replica level while it is low |
 | Channel | `tekcmp_channel` | all of the above, `sg13g2_dfrbpq_1`, `sg13g2_buf_1` on every FSM input |
-| Calibration FSM | `tekcmp_cal_fsm` | two-stage reset synchroniser (the settling at code 32), each bit decided by the majority of three samples, the MSB in five cycles, bit 4 in seven and bits 3 to 0 in six, release: 39 cycles |
+| Calibration FSM | `tekcmp_cal_fsm` | two-stage reset synchroniser (the settling at code 32), the MSB in seven cycles and bits 3 to 0 in six on the majority of three samples, bit 4 in five on one sample, release: 39 cycles |
 | Channel model | `model/tekcmp_channel.sv` | real-number SystemVerilog model, parameters from the `model` bench's block runs |
 
 ## 2 Results
@@ -108,8 +108,8 @@ same figures with the main curves, the model's parameters and the pins.
 | FSM bench around the model, failed checks | 0 | 0 | | | | `fsm`, Icarus |
 | FSM outputs unknown after reset | 0 | 0 | | | | `fsm`, Icarus |
 | FSM routed, detailed-route violations | 0 | 0 | | | | `flow`, ORFS |
-| FSM setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 35.91 ns | | | | `flow`, routed parasitics |
-| FSM hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.130 ns | | | | `flow`, routed parasitics |
+| FSM setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 36.37 ns | | | | `flow`, routed parasitics, 39-cycle FSM (`signoff sim` run `build/flow_run`) |
+| FSM hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.119 ns | | | | `flow`, routed parasitics, 39-cycle FSM (`signoff sim` run `build/flow_run`) |
 | Routed FSM netlist around the model, failed checks | 0 | 0 | | | | `flow`, kit cell models without timing |
 | Core area | reported | 19427 um2 | | | | layout |
 

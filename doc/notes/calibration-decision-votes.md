@@ -35,10 +35,11 @@ The last decisions are taken at up to 1 LSB (bit 0) and 2 LSB (bit 1) of
 overdrive, and each earlier bit doubles that range, so every bit can meet
 an overdrive near 100 nA, the last ones most often.
 
-The settling of `b` after each code step was read from the same search
-without noise (sample 1). The table below gives the part of each step that
-is still unsettled 95 and 145 ns after the code changes, counted at the
-input against the level at 245 ns. At ff_hot every step had settled within
+The settling of `b` after each code step was read from the search of a
+scratch `calibrate` deck with the noise source set to zero and the former
+schedule of five cycles a bit (sample 1). The table below gives the part of
+each step that is still unsettled 95 and 145 ns after the code changes,
+counted at the input against the level at 245 ns. At ff_hot every step had settled within
 5 nA at 145 ns.
 
 | Bit and step | ss_hot, 95 ns | ss_hot, 145 ns | ss_cold, 95 ns | ss_cold, 145 ns |
@@ -55,31 +56,73 @@ bits 5 and 4 within the cycles that the 40-cycle limit leaves.
 
 ## 3 Fix
 
-Every bit is now decided by the majority of three samples, which the
-channel's flip-flop takes on consecutive clock edges, 50 ns apart, where the
-noise at `b` is correlated by 0.33 at most. The first sample of bit 4 is
-taken at edge 3 of the bit, and those of bits 3 to 0, whose steps are 1 uA
-or less, at edge 2. The MSB trial stands from reset, so its samples start at
-edge 1 and the MSB keeps its five cycles. The calibration takes 39 cycles
-against the 40 of the specification, where it took 33. The table below gives
-the schedule.
+The MSB and bits 3 to 0 are now decided by the majority of three samples,
+which the channel's flip-flop takes on consecutive clock edges, 50 ns apart,
+where the noise at `b` is correlated by 0.33 at most. The samples of bits 3
+to 0, whose steps are 1 uA or less, start at edge 2 of the bit, and those of
+the MSB at edge 3. Bit 4 keeps one sample at edge 3, so the calibration
+takes 39 cycles against the 40 of the specification, where it took 33. Its
+trials (codes 16 and 48) lie 2 uA from mid-scale, where the untrimmed offset
+of few channels falls. The table below gives the schedule.
 
 | Bit | First sample | Samples | Cycles |
 |---|---|---|---|
-| 5 | edge 1 | 3 | 5 |
-| 4 | edge 3 | 3 | 7 |
+| 5 | edge 3 | 3 | 7 |
+| 4 | edge 3 | 1 | 5 |
 | 3 to 0 | edge 2 | 3 | 6 |
-
-A first version kept one sample at edge 3 for the MSB. Its samples 1 to 23
-at ss_hot left at most 156.3 nA (sample 10, `calibrate` bench, extracted
-core, run `build/calibrate-40-attempt1`, stopped there), the same figure as
-before the change. Sample 10 without the injected noise settled on code 32
-and left 18.0 nA, so the noise had turned the MSB decision at about 80 nA
-of overdrive. With one sample at the same edge, the same noise turned it
-again.
 
 A Gaussian estimate with the figures of section 2, counting the unsettled
 part of the first sample against the decision in half the cases, puts the
 chance that one calibration leaves more than 160 nA at 0.4 % at ss_hot and
-1.2 % at ff_hot before the change, and at 0.07 % and 0.14 % after it. This
-is an estimate, not a measurement.
+1.2 % at ff_hot with one sample a bit, and at about 0.1 % and 0.2 % with
+this schedule. This is an estimate, not a measurement.
+
+## 4 The MSB at ss_hot
+
+Two earlier schedules each missed at ss_hot on the MSB (`calibrate` bench,
+extracted core, runs stopped before ff_hot). The table below gives them.
+
+| Schedule | Run | ss_hot samples | Worst residual |
+|---|---|---|---|
+| MSB one sample at edge 3, bit 4 three samples from edge 3 | `build/calibrate-40-attempt1` | 1 to 24 | 156.3 nA (sample 10, code 31) |
+| MSB three samples from edge 1, bit 4 three samples from edge 3 | `build/calibrate-40-attempt2` | 1 to 36, no figure for 28 | 179.7 nA (sample 19, code 31) |
+
+Without the injected noise, sample 10 settled on code 32 and left 18.0 nA.
+Sample 19 settled on code 32 and left 40.6 nA in the first schedule, whose
+MSB sample fell at edge 3. Both had the MSB cleared at 80 to 100 nA of
+overdrive. In the search without
+noise of sample 1 at ss_hot, `b` still fell by 0.10 and 0.07 mV (about 10
+and 7 nA at the input) over the two cycles after the MSB's edge 3, so the
+early MSB samples of that bench read high by some tens of nA, which adds to
+the noise in the same direction. The bench releases reset 100 ns after its
+operating point, while the bias still drifts (design review R5.6). The MSB
+samples now start at edge 3, where that drift is smallest within the 40
+cycles.
+
+## 5 Result
+
+With the schedule of section 3, 40 samples of the `calibrate` bench at
+ss_hot and ff_hot (the `signoff sim` command of `make calibrate-40` on
+three cores, run `build/calibrate-40`) and 20 samples at tt and ss_cold
+(runs `build/calibrate-20-tt` and `build/calibrate-20-ss_cold`) gave the
+figures below, on the extracted core with the other blocks schematic and a
+0.5 ns longest step of the search. At ss_hot samples 21 and 28 gave no
+figure, because their operating points failed as before (the open item on
+the operating-point fallback). A run of the same schedule with the 1 ns
+step gave the same code and residual on every sample that both finished.
+
+| Corner | Worst residual, samples 1 to 20 | Worst residual, 40 samples | Above 80 nA |
+|---|---|---|---|
+| tt | 128.1 nA (sample 7) | | 3 of 20 |
+| ss_cold | 75.9 nA (sample 15) | | 0 of 20 |
+| ff_hot | 113.1 nA (sample 8) | 128.1 nA (sample 17) | 7 of 40 |
+| ss_hot | 109.8 nA (sample 3) | 109.8 nA (sample 3) | 5 of 38 |
+
+Samples 10 and 19 at ss_hot now settle on code 32 and leave 18.0 and
+40.6 nA. The untrimmed offsets are those of the former schedule, because
+they come from the DC sweeps.
+
+The search transient of `calibrate` grew from 1.78 to 2.08 us. Run by hand
+from the same folder at the same time, tt sample 1 took 88 s of CPU with
+the former schedule and deck and 105 s with this one, so the 80 runs of CI
+take about a fifth more.

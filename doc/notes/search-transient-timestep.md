@@ -88,3 +88,17 @@ FSM's bridges and `d_cosim`), and `set xtrtol=7` restores it. On tt samples
 1 to 20 this cut a run from 71 to 45 s with equal codes and residuals on
 the 11 samples compared, but it stopped tt sample 12 at 529 ns with a time
 step too small, so trtol stays at 1.
+
+## 4 Longer search
+
+The search now takes 39 cycles (see the design note on the calibration
+decisions by majority), so the transient of `calibrate` runs to 2.08 us.
+With the 1 ns longest step, samples 4 and 10 of 20 at ss_cold stopped with
+a time step too small at 2.034 and 1.471 us (run `build/calibrate-20-ss_cold`,
+extracted core), where the former schedule had finished all 20. Both
+finished with a 0.5 ns longest step, and both with reltol=5e-4 at a 1 ns
+step, on the same codes and residuals (34 and 8.96 nA, 32 and 10.54 nA).
+CPU time of the whole run was 86 s with the shorter step and 91 s at the
+tighter tolerance, against 84 s for sample 1 on the 1 ns step (one ngspice
+thread each, by hand from the run folders). The search transient now runs
+with a 0.5 ns longest step.
