@@ -120,14 +120,15 @@ let t_stop    = t_release + 6300n
 let t_clock   = t_release + 0.2n
 
 * The power-up and search transient runs at ngspice's default tolerance, with
-* a 1 ns longest step. The trip sweep below returns to reltol=1e-4, because it
-* resolves nanoamperes.
+* a 0.5 ns longest step. The trip sweep below returns to reltol=1e-4, because
+* it resolves nanoamperes. With a 1 ns step the run at ff_cold_hv stopped with
+* a time step too small 7 ns after the column's step from 0 to 11 uA.
 * ngspice lowers trtol from 7 to 1 for the FSM's XSPICE devices, and xtrtol
 * sets it back. This saves a third of the run with the same codes, but the
 * noise injected by calibrate stopped one of its runs, so it stays out there.
 option reltol=1e-3
 set xtrtol=7
-tran 1n $&t_stop
+tran 1n $&t_stop 0 0.5n
 option reltol=1e-4
 unset xtrtol
 

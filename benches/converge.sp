@@ -11,8 +11,8 @@ converge: calibration with the needed code near either end of the range
 * default solver, with the same results. It is kept out of .noise runs.
 .option klu
 
-* two calibrations, reset released at 100 ns and again at 2100 ns
-vrst    rst_src 0 pwl(0 0 100n 0 100.2n {vdd} 2000n {vdd} 2000.2n 0 2100n 0 2100.2n {vdd})
+* two calibrations, reset released at 100 ns and again at 2400 ns
+vrst    rst_src 0 pwl(0 0 100n 0 100.2n {vdd} 2300n {vdd} 2300.2n 0 2400n 0 2400.2n {vdd})
 rrst    rst_src rst_n 1k
 
 icol    col_set 0 dc 0
@@ -25,7 +25,7 @@ csh     in 0 100f
 * Injection into in: a source of 5 uA plus the wanted current against a fixed
 * 5 uA sink, so either sign can be reached.
 .param inj_dc = 0 inj_low = 0 inj_high = 0
-iinj    inj_set 0 dc {5u + inj_dc} pwl(0 {5u + inj_low} 2000n {5u + inj_low} 2000.5n {5u + inj_high})
+iinj    inj_set 0 dc {5u + inj_dc} pwl(0 {5u + inj_low} 2300n {5u + inj_low} 2300.5n {5u + inj_high})
 xinjr   inj_ref inj_set vddb tb_refsink
 xinj    inj_src inj_ref vddb tb_isource
 vinj    inj_src in 0
@@ -107,7 +107,7 @@ reset
 * noise injected by calibrate stopped one of its runs, so it stays out there.
 option reltol=1e-3
 set xtrtol=7
-tran 1n 3900n
+tran 1n 4500n
 option reltol=1e-4
 unset xtrtol
 
@@ -116,26 +116,26 @@ unset xtrtol
 let t_done_low = 0
 let t_done_high = 0
 meas tran t_done_low  when v(fsm_done)=v(half) rise=1 from=100n
-meas tran t_done_high when v(fsm_done)=v(half) rise=1 from=2100n
-meas tran level find v(half) at=1880n
-meas tran done_low  find v(fsm_done) at=1880n
-meas tran done_high find v(fsm_done) at=3880n
-let done_ok = (t_done_low gt 100n) & (t_done_low lt 1880n) & (done_low gt level)
-let done_ok = done_ok & (t_done_high gt 2100n) & (t_done_high lt 3880n) & (done_high gt level)
+meas tran t_done_high when v(fsm_done)=v(half) rise=1 from=2400n
+meas tran level find v(half) at=2180n
+meas tran done_low  find v(fsm_done) at=2180n
+meas tran done_high find v(fsm_done) at=4480n
+let done_ok = (t_done_low gt 100n) & (t_done_low lt 2180n) & (done_low gt level)
+let done_ok = done_ok & (t_done_high gt 2400n) & (t_done_high lt 4480n) & (done_high gt level)
 set done_ok = $&done_ok
 
-meas tran low5 find v(fsm_code5) at=1880n
-meas tran low4 find v(fsm_code4) at=1880n
-meas tran low3 find v(fsm_code3) at=1880n
-meas tran low2 find v(fsm_code2) at=1880n
-meas tran low1 find v(fsm_code1) at=1880n
-meas tran low0 find v(fsm_code0) at=1880n
-meas tran high5 find v(fsm_code5) at=3880n
-meas tran high4 find v(fsm_code4) at=3880n
-meas tran high3 find v(fsm_code3) at=3880n
-meas tran high2 find v(fsm_code2) at=3880n
-meas tran high1 find v(fsm_code1) at=3880n
-meas tran high0 find v(fsm_code0) at=3880n
+meas tran low5 find v(fsm_code5) at=2180n
+meas tran low4 find v(fsm_code4) at=2180n
+meas tran low3 find v(fsm_code3) at=2180n
+meas tran low2 find v(fsm_code2) at=2180n
+meas tran low1 find v(fsm_code1) at=2180n
+meas tran low0 find v(fsm_code0) at=2180n
+meas tran high5 find v(fsm_code5) at=4480n
+meas tran high4 find v(fsm_code4) at=4480n
+meas tran high3 find v(fsm_code3) at=4480n
+meas tran high2 find v(fsm_code2) at=4480n
+meas tran high1 find v(fsm_code1) at=4480n
+meas tran high0 find v(fsm_code0) at=4480n
 let code_low  = 32*(low5 gt level) + 16*(low4 gt level) + 8*(low3 gt level) + 4*(low2 gt level) + 2*(low1 gt level) + (low0 gt level)
 let code_high = 32*(high5 gt level) + 16*(high4 gt level) + 8*(high3 gt level) + 4*(high2 gt level) + 2*(high1 gt level) + (high0 gt level)
 set code_low = $&code_low

@@ -136,31 +136,39 @@ ss_hot      1.84 us      0
 
 The ``channel`` bench with the 20 us ramp (``--at t_ramp=20u``, extracted
 core, nominal sample, ``signoff sim`` runs of 2026-12-26 made before the
-bench references of the design note on the operating-point fallback) calibrated in 33 cycles with no wrong decision at
+bench references of the design note on the operating-point fallback, with the two-unit stage 1 and the search before the votes) calibrated in 33 cycles with no wrong decision at
 ss_cold (residual 48.9 nA) and at ff_hot (residual 2.9 nA). In that run
 ``rst_n`` was released 3 us after the crossing without waiting for the end
 of the ramp, so at ff_hot the supply was still rising for 0.64 us after the
 release.
 
-Calibration starts when ``rst_n`` is released and takes 33 clock cycles
-(1.65 us at 20 MHz). The FSM synchronises the release itself, so ``rst_n``
-may rise at any time against the clock. The column's cells must stay off while ``col_en`` is
-low, and ``ical`` must equal ``ith``. The sequence is listed below.
+Calibration starts when ``rst_n`` is released and takes 39 clock cycles
+(1.95 us at 20 MHz). The FSM synchronises the release itself, so ``rst_n``
+may rise at any time against the clock. The column's cells must stay off
+while ``col_en`` is low, and ``ical`` must equal ``ith``. The sequence is
+listed below.
 
 ==========  ==========================================================================
 Cycles      Action
 ==========  ==========================================================================
 1 to 2      reset synchroniser, code 32 settles with ``cal`` and ``round`` high
-3 to 32     six bits of five cycles each, MSB first
-33          release: ``cal`` and ``round`` fall, ``col_en`` and ``done`` rise
+3 to 9      bit 5 (MSB), three samples from edge 3
+10 to 14    bit 4, one sample at edge 3
+15 to 38    bits 3 to 0, six cycles each, three samples from edge 2
+39          release: ``cal`` and ``round`` fall, ``col_en`` and ``done`` rise
 ==========  ==========================================================================
 
-Within each bit the FSM changes the code at edge 0, the channel's flip-flop
-samples ``cmp`` at edge 3 (145 ns of settling), the FSM's own register takes
-``dout`` at edge 4 and the FSM decides at edge 5. The extra register gives
-the channel's flip-flop a whole cycle to leave a metastable state. A high
-``dout`` means that the trim sources too much current, so the trial bit is
-cleared. The settled code is held until the next reset.
+Within each bit the FSM changes the code at edge 0, and the channel's
+flip-flop samples ``cmp`` on consecutive edges from the bit's first sample
+edge. The FSM's own register takes each sample one edge later, which gives
+the channel's flip-flop a whole cycle to leave a metastable state, and the
+FSM decides two edges after the last sample. A bit is cleared when most of
+its samples read high, because a high ``dout`` means that the trim sources
+too much current. The votes keep a decision that the input noise (44 to
+55 nA rms at the input while ``cal`` is high) turns on one sample from
+deciding the bit. Bit 4 keeps one sample to stay within 40 cycles, because
+its trials lie 2 uA from mid-scale, where the untrimmed offset of few
+channels falls. The settled code is held until the next reset.
 
 The trim current of code c is (c - 31.5) x 125 nA about the offset-binary
 zero, and the half-LSB sink takes 62.5 nA more while ``round`` is high. The

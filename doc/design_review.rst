@@ -51,7 +51,8 @@ The findings of the first review are listed in the table below.
        second register, so the resolved overdrive grows to 80 nA.
      - serious
      - Five cycles per bit, the decision taken from the FSM's own register
-       of ``dout``. Calibration takes 33 cycles.
+       of ``dout``. Calibration took 33 cycles, and 39 since the votes
+       of R5.4.
      - Icarus test of the FSM (sampling window and cycle count);
        ``channel`` prints ``cal_cycles``.
    * - DR4
@@ -437,9 +438,9 @@ calibration capacitor, every locked row met at ``tt``, ``ss_cold``,
 ``ff_hot`` and ``ss_hot``) was run again from a fresh clone, with 40
 mismatch samples of ``calibrate`` at ``ff_hot`` and ``ss_hot``, a 20 us
 supply ramp at two corners and runs outside the lock. Two of its eight
-findings were refuted by measurement (R5.5, R5.6 in part). The findings
-that belong to the margins of the faster channel (R5.1, R5.4, R5.6) name
-that later part, and stand in the pending list until it is built.
+findings were refuted by measurement (R5.5, R5.6 in part). The findings on
+the margins of the faster channel (R5.1, R5.4, R5.6) were taken up after
+the sign-off had been made cheap and robust (R5.2, R5.3, R5.7, R5.8).
 
 .. list-table::
    :header-rows: 1
@@ -456,11 +457,17 @@ that later part, and stand in the pending list until it is built.
        +3.82 uA against the 3.54 uA of the coverage row, which CI's 20
        samples pass by 0.1 uA.
      - serious
-     - Not fixed yet. It belongs to the later part on the margins of the
-       faster channel: the contributors are taken one at a time, and stage
-       1 with every copy of it grows at the same W/L.
-     - ``trim_coverage`` over 20 samples in CI; the later part's 40-sample
-       record at every corner, not built yet.
+     - Taken one contributor at a time, stage 1 against its ``vref``
+       replica held half the variance. Larger units at the same W/L slowed
+       every ratioed stage that must copy them (12.9 ns at ``ss_hot`` with
+       all of them, 9.1 ns with stage 1 and its copies alone), so stage 1
+       is six units of the landed size and the load resistor on ``b`` is
+       3.5 um long. Over 40 samples mean plus and minus 3 sigma lies
+       within -2.76 to +2.57 uA at every corner, and the delay at
+       ``ss_hot`` stays at 8.10 ns (design note on the untrimmed offset
+       beyond the trim). Power at ``tt`` rose to about 342 uW.
+     - ``trim_coverage`` over 20 samples in CI; ``make offset-40``, 40
+       samples at every lock corner outside CI.
    * - R5.2
      - The reset rule counted 3 us from the start of the supply ramp, so
        it failed for any ramp longer than about 1 us.
@@ -493,11 +500,15 @@ that later part, and stand in the pending list until it is built.
      - serious
      - The shape follows the calibration spectrum of ``.noise`` (``cal``
        high, capacitor on ``b``) at the four corners from 0.5 to 40 MHz,
-       at least 1.2 times the largest of them at every frequency. Making
-       the decisions robust to it belongs to the later part on the margins
-       of the faster channel.
-     - ``residual_offset`` over 20 samples in CI; the noise bench's
-       calibration spectrum; the later part's 40-sample record.
+       at least 1.2 times the largest of them at every frequency. One
+       decision sees 44 to 55 nA rms at the input. Bits 5 and 3 to 0 are
+       now decided by the majority of three samples on consecutive edges,
+       and the search takes 39 cycles. Over 40 samples the worst residual
+       is 109.5 nA at ``ss_hot`` (38 samples with a figure, R5.7) and
+       111.8 nA at ``ff_hot`` (design note on the calibration decisions by
+       majority).
+     - ``residual_offset`` over 20 samples in CI; the FSM's Icarus test;
+       ``make calibrate-40``.
    * - R5.5
      - The start-up detector was thought to re-arm the boost in operation.
      - checked
@@ -508,11 +519,17 @@ that later part, and stand in the pending list until it is built.
      - ``vcg`` moves by about 0.3 mV between the reset release and the
        code read at ``ss_hot``.
      - minor
-     - The start from the operating point was shown sound. What moves
-       ``vcg`` during calibration belongs to the later part on the margins
-       of the faster channel.
-     - the later part's print of ``vcg`` at the release and the read, not
-       built yet.
+     - Neither the calibration switch nor the trim DAC moves the settled
+       bias, which is the same within 0.03 uV at every code and state of
+       ``cal``. A step of ``in`` couples about 4 % of itself onto ``vcg``
+       through the gate of M2, and the replica loop restores it within
+       about 0.7 us. The read follows the fall of ``cal`` by 30 ns, and
+       the bench's operating point is solved before the reset state
+       arrives, which leaves the MSB samples about 28 nA off at ``ss_hot``
+       and stays in the pending list. No circuit was changed (design note
+       on the common-gate bias during calibration).
+     - ``calibrate`` prints ``vcg_shift_mv``; ``channel`` decides 1 uA
+       from the threshold straight after 0 to 20 uA swings.
    * - R5.7
      - The operating point of ``calibrate`` failed outright on one of 40
        samples at ``ss_hot``, and several benches reached theirs only by
@@ -525,9 +542,10 @@ that later part, and stand in the pending list until it is built.
        between 0.82 and 0.825 V of supply at full reference current, which
        source stepping could not pass, and the lower current keeps it
        from the fold (design note on the operating-point fallback). Not
-       met in full: over 40 samples at ``ss_hot`` samples 21 and 28 still
-       give no figure after five recorded attempts, and the case
-       stays in the pending list.
+       met in full: over 40 samples at ``ss_hot`` samples 21 and 28 gave
+       no figure after five recorded attempts, and with the six-unit stage
+       1 and the voted search samples 21, 36, 37 and 39 give none. The
+       case stays in the pending list.
      - the ngspice logs of the sign-off run and of the crossings, with no
        transient fallback; ``make calibrate-40`` for the 40 samples.
    * - R5.8

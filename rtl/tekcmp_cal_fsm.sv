@@ -38,10 +38,11 @@ module tekcmp_cal_fsm #(
   // samples cmp on consecutive edges from the bit's first sample edge, and
   // the noise at the input can turn any one sample. A sample reaches dout_q
   // two edges later, so the decision falls two edges after the last sample.
-  // The MSB and the 2 uA step into bit 4 settle on b only after three cycles
-  // at ss_hot, while the steps into bits 3 to 0 are 1 uA or less and are
-  // sampled from edge 2. Bit 4 keeps one sample to stay within 40 cycles,
-  // because its trials lie 2 uA from mid-scale, where few channels need it.
+  // The 2 uA step into bit 4 settles on b only after three cycles at ss_hot,
+  // and so does the bias after a short reset, so bits 5 and 4 are sampled
+  // from edge 3. The steps into bits 3 to 0 are 1 uA or less and are sampled
+  // from edge 2. Bit 4 keeps one sample to stay within 40 cycles, because
+  // its trials lie 2 uA from mid-scale, where few channels need it.
   function automatic int samples_of(input logic [5:0] bit_mask);
     return bit_mask[4] ? 1 : VOTES;
   endfunction

@@ -32,9 +32,7 @@ foreach {name sources} $benches {
         puts stderr "fsm: the $name bench did not finish\n$output"
         exit 1
     }
-    if {$name eq "model"} {
-        set failures [count_figure $output failures]
-    }
+    incr failures [count_figure $output failures]
     incr unknowns [count_figure $output reset_unknowns]
 }
 

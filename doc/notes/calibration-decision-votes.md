@@ -37,9 +37,9 @@ an overdrive near 100 nA, the last ones most often.
 
 The settling of `b` after each code step was read from the search of a
 scratch `calibrate` deck with the noise source set to zero and the former
-schedule of five cycles a bit (sample 1). The table below gives the part of each step that
-is still unsettled 95 and 145 ns after the code changes, counted at the
-input against the level at 245 ns. At ff_hot every step had settled within
+schedule of five cycles a bit (sample 1). The table below gives the part of
+each step that is still unsettled 95 and 145 ns after the code changes,
+counted at the input against the level at 245 ns. At ff_hot every step had settled within
 5 nA at 145 ns.
 
 | Bit and step | ss_hot, 95 ns | ss_hot, 145 ns | ss_cold, 95 ns | ss_cold, 145 ns |
@@ -87,9 +87,10 @@ extracted core, runs stopped before ff_hot). The table below gives them.
 | MSB one sample at edge 3, bit 4 three samples from edge 3 | `build/calibrate-40-attempt1` | 1 to 24 | 156.3 nA (sample 10, code 31) |
 | MSB three samples from edge 1, bit 4 three samples from edge 3 | `build/calibrate-40-attempt2` | 1 to 36, no figure for 28 | 179.7 nA (sample 19, code 31) |
 
-Without the injected noise, sample 10 settled on code 32 and left 18.0 nA,
-and sample 19 settled on code 32 in the first schedule (40.6 nA), so both
-had the MSB cleared at 80 to 100 nA of overdrive. In the search without
+Without the injected noise, sample 10 settled on code 32 and left 18.0 nA.
+Sample 19 settled on code 32 and left 40.6 nA in the first schedule, whose
+MSB sample fell at edge 3. Both had the MSB cleared at 80 to 100 nA of
+overdrive. In the search without
 noise of sample 1 at ss_hot, `b` still fell by 0.10 and 0.07 mV (about 10
 and 7 nA at the input) over the two cycles after the MSB's edge 3, so the
 early MSB samples of that bench read high by some tens of nA, which adds to
@@ -102,17 +103,26 @@ cycles.
 
 With the schedule of section 3, 40 samples of the `calibrate` bench at
 ss_hot and ff_hot (the `signoff sim` command of `make calibrate-40` on
-three cores, run `build/calibrate-40`, extracted core, 0.5 ns longest step
-of the search) gave the figures below.
-A run of the same schedule with the 1 ns step gave the same code and
-residual on every sample that both finished. At ss_hot samples 21 and 28 gave no figure,
-because their operating points failed as before (the open item on the
-operating-point fallback).
+three cores, run `build/calibrate-40`) and 20 samples at tt and ss_cold
+(runs `build/calibrate-20-tt` and `build/calibrate-20-ss_cold`) gave the
+figures below, on the extracted core with the other blocks schematic and a
+0.5 ns longest step of the search. At ss_hot samples 21 and 28 gave no
+figure, because their operating points failed as before (the open item on
+the operating-point fallback). A run of the same schedule with the 1 ns
+step gave the same code and residual on every sample that both finished.
 
-| Corner | Worst residual, 40 samples | Worst residual, samples 1 to 20 | Above 80 nA |
+| Corner | Worst residual, samples 1 to 20 | Worst residual, 40 samples | Above 80 nA |
 |---|---|---|---|
+| tt | 128.1 nA (sample 7) | | 3 of 20 |
+| ss_cold | 75.9 nA (sample 15) | | 0 of 20 |
+| ff_hot | 113.1 nA (sample 8) | 128.1 nA (sample 17) | 7 of 40 |
 | ss_hot | 109.8 nA (sample 3) | 109.8 nA (sample 3) | 5 of 38 |
-| ff_hot | 128.1 nA (sample 17) | 113.1 nA (sample 8) | 7 of 40 |
 
 Samples 10 and 19 at ss_hot now settle on code 32 and leave 18.0 and
-40.6 nA.
+40.6 nA. The untrimmed offsets are those of the former schedule, because
+they come from the DC sweeps.
+
+The search transient of `calibrate` grew from 1.78 to 2.08 us. Run by hand
+from the same folder at the same time, tt sample 1 took 88 s of CPU with
+the former schedule and deck and 105 s with this one, so the 80 runs of CI
+take about a fifth more.
