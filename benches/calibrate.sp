@@ -108,7 +108,9 @@ end
 * -----------------------------------------------------------------------------
 
 * Each trip is found on a 100 nA grid, then swept again on the 5 nA grid about
-* it. Each sweep starts three points early and reads nothing there, because
+* it. The grids reach 1 uA below and 1.5 uA above the threshold for the
+* residual and 4 uA either side for the untrimmed offset, a little beyond
+* the trim's range, so a trip outside them gives no figure. Each sweep starts three points early and reads nothing there, because
 * where the first point comes from ngspice's transient fallback (ss_hot) it and
 * the next one can be off the solution.
 alterparam usefsm = 0
@@ -117,19 +119,19 @@ alterparam cal_static = 0
 alterparam round_static = 0
 reset
 if $done_ok = 1
-  dc icol 5.7u 16u 0.1u
-  meas dc swept5 find v(fsm_code5) at=6u
-  meas dc swept4 find v(fsm_code4) at=6u
-  meas dc swept3 find v(fsm_code3) at=6u
-  meas dc swept2 find v(fsm_code2) at=6u
-  meas dc swept1 find v(fsm_code1) at=6u
-  meas dc swept0 find v(fsm_code0) at=6u
-  meas dc swept_level find v(half) at=6u
+  dc icol 8.7u 11.5u 0.1u
+  meas dc swept5 find v(fsm_code5) at=9u
+  meas dc swept4 find v(fsm_code4) at=9u
+  meas dc swept3 find v(fsm_code3) at=9u
+  meas dc swept2 find v(fsm_code2) at=9u
+  meas dc swept1 find v(fsm_code1) at=9u
+  meas dc swept0 find v(fsm_code0) at=9u
+  meas dc swept_level find v(half) at=9u
   let code_swept = 32*(swept5 gt swept_level) + 16*(swept4 gt swept_level) + 8*(swept3 gt swept_level) + 4*(swept2 gt swept_level) + 2*(swept1 gt swept_level) + (swept0 gt swept_level)
   set swept_code = $&code_swept
   print code_swept
-  meas dc trip_coarse when v(cmp)=v(half) from=6u
-  let fine_start = 6u + 5n * floor((trip_coarse - 150n - 6u) / 5n)
+  meas dc trip_coarse when v(cmp)=v(half) from=9u
+  let fine_start = 9u + 5n * floor((trip_coarse - 150n - 9u) / 5n)
   let fine_stop  = fine_start + 300n
   let fine_lead  = fine_start - 15n
   set fine_from = $&fine_start
@@ -150,9 +152,9 @@ end
 alterparam code_static = 32
 alterparam round_static = 1
 reset
-dc icol 3.7u 18u 0.1u
-meas dc trip_raw_coarse when v(cmp)=v(half) from=4u
-let fine_start = 4u + 5n * floor((trip_raw_coarse - 150n - 4u) / 5n)
+dc icol 5.7u 14.3u 0.1u
+meas dc trip_raw_coarse when v(cmp)=v(half) from=6u
+let fine_start = 6u + 5n * floor((trip_raw_coarse - 150n - 6u) / 5n)
 let fine_stop  = fine_start + 300n
 let fine_lead  = fine_start - 15n
 set fine_from = $&fine_start

@@ -15,11 +15,12 @@ threshold current from ``in``, so only the difference reaches the
 comparator. A diode-connected NMOS (M1) holds ``in`` at low resistance, and
 a common-gate NMOS (M2) with its source on ``in`` turns the difference into
 a swing on node ``b``, which a cascoded 20 uA PMOS source loads. Node ``b``
-is held near the trip of the first gain stage by a 10 kohm poly resistor to
-a four-unit replica of that stage. Three ratioed stages and one CMOS stage square
-``b`` into ``cmp``, and a kit flip-flop samples ``cmp`` into ``dout`` on
-every rising clock edge. The common-gate bias comes from a replica of the
-stage whose upper node an amplifier holds at the trip level of the gain
+is held near the trip of the first gain stage by a 12 kohm poly resistor to
+a four-unit replica of that stage, whose own input is six units wide.
+Three ratioed stages and one CMOS stage square ``b`` into ``cmp``, and a
+kit flip-flop samples ``cmp`` into ``dout`` on every rising clock edge. The
+common-gate bias comes from a replica of the stage whose upper node an
+amplifier holds at the trip level of the gain
 stage, so the replica sees the real stage's drain voltages at the decision.
 
 A bipolar trim DAC in 125 nA steps cancels the column shunt's current and
@@ -224,13 +225,37 @@ trip and refers it to the input. The kit's ``rhigh`` resistor on ``b`` was
 checked to make its thermal noise in ``.noise`` (ratio 0.999 against an
 ideal resistor of the same value, every corner). No analysis of that run
 reached its operating point by ngspice's transient fallback, which signoff
-would note. Over 40 samples of ``calibrate`` at ss_hot, outside CI, two
-samples give no figure because their operating point fails (design note on
-the operating-point fallback).
+would note.
+
+The untrimmed offset and the residual near their limits were also taken
+over 40 fixed-seed samples outside CI on 2026-12-26, with the extracted
+core. The untrimmed offset comes from ``make offset-40`` (a DC sweep at
+code 32 with ``round`` high, the shunt and its compensation included), run
+on the landed circuit before the voted search, which the static-code sweep
+does not use, and every sample gave a figure. The residual comes from
+``make calibrate-40`` at ss_hot and ff_hot on the landed sources.
+The results are listed below.
+
+==============================  ================  ================  ================  ================
+Figure, 40 samples              tt                ss_cold           ff_hot            ss_hot
+==============================  ================  ================  ================  ================
+Untrimmed offset, mean          301 nA            547 nA            -96 nA            304 nA
+Untrimmed offset, sigma         693 nA            608 nA            888 nA            584 nA
+Untrimmed, mean +/- 3 sigma     -1777 to 2380 nA  -1276 to 2369 nA  -2760 to 2568 nA  -1449 to 2057 nA
+Residual offset, worst                                              111.8 nA          109.5 nA
+Residual above 80 nA                                                8 of 40           4 of 38
+==============================  ================  ================  ================  ================
+
+The trim reaches 3.94 uA either side, so the untrimmed spread keeps at least
+1.18 uA of margin at every corner. At ss_hot samples 36 and 37 of
+``calibrate`` give no figure, and samples 21 and 39 give a residual but no
+untrimmed offset, because an operating point or the search transient fails
+(design note on the operating-point fallback).
 
 The supply current of each block while comparing is listed below. Each
 figure is the mean over the decision window of the ``channel`` bench (the
-16 steps about the threshold and the 0 and 20 uA slots, clock running), the
+16 steps about the threshold, the 0 and 20 uA slots and the three slots
+after them, clock running), the
 same window as the power row, on the nominal sample. The figures at tt come
 from the sign-off run named above, and those at the crossing ``ff_cold_hv``
 (fast MOS, 1.32 V, 0 C, best-case resistors and capacitors) from the run of
@@ -434,7 +459,13 @@ below stay open, each with its reason in the project's pending list.
 * The channel bench co-simulates the FSM's RTL. The routed netlist runs only
   in the FSM bench around the model.
 * Over 40 samples of ``calibrate`` at ss_hot (``make calibrate-40``),
-  samples 21 and 28 give no figure, because gmin stepping, source stepping
-  and the transient fallback all fail in one of their operating points.
-  CI draws samples 1 to 20, which converge without the fallback.
+  samples 36 and 37 give no figure and samples 21 and 39 no untrimmed
+  offset, because an operating point or the search transient fails. CI
+  draws samples 1 to 20, which converge without the fallback.
+* The ``calibrate`` bench solves its operating point before the FSM's
+  reset state arrives and releases reset 100 ns later, so its MSB samples
+  see ``vcg`` about 0.13 mV low at ss_hot (about 28 nA at the input), which
+  the chip with its 3 us reset does not see.
+* The corner crossings were not run again on the six-unit stage 1, except
+  the ``channel`` bench at ``ff_cold_hv`` for the current table.
 * The programmable threshold and the eight-column array are not built yet.

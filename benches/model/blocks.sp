@@ -46,7 +46,10 @@ alterparam code_static = 32
 alterparam itrip = $trip_value
 reset
 echo "placed_trip_a = $trip_value"
-* The step is capped at 0.5 ns, as in the delay bench.
+* The step is capped at 0.5 ns, as in the delay bench. The transient runs at
+* ngspice's default tolerance, because at ff_hot with a unit missing from the
+* trim DAC's diode it stopped at 106 ns with a time step too small at 1e-4.
+option reltol=1e-3
 tran 0.1n $&tstop 0 0.5n
 wrdata steps.txt i(vcol) v(cmp) v(half)
 .endc

@@ -10,7 +10,7 @@ The comparator is a common-gate current comparator. A diode-connected NMOS
 (M1) holds the column node `in` at low impedance, a wide common-gate NMOS (M2)
 with its source on `in` turns the current difference into a swing on node
 `b`, and a cascoded PMOS current source (M3, 20 uA) loads it. Node `b` is tied
-through a 10 kohm poly resistor to a four-unit replica of the first gain
+through a 12 kohm poly resistor to a four-unit replica of the first gain
 stage, which keeps it within tens of millivolts of the trip, so both cascodes
 stay saturated. Three ratioed stages and one CMOS stage square `b` into `cmp`,
 which a kit flip-flop samples into `dout`. A replica of M1, M2, M3 and
@@ -35,7 +35,7 @@ gain stage stay schematic.
                                   |                                    | M3 20 uA, M3C
  column ------------------------- in --> M1 (diode)                    b --+--> gain (4 stages) --> cmp --> DFF --> dout
  (0-20 uA || 200 kohm || 100 fF)  |                                    |   |
-          ical --> calsw ---------+       M2 source on in, gate vcg    M2C  +-- 10 kohm -- stage-1 replica
+          ical --> calsw ---------+       M2 source on in, gate vcg    M2C  +-- 12 kohm -- stage-1 replica
           trimdac ----------------+ (c - 23) x 125 nA, half-LSB round sink
           ibias --> biasgen --> vbp, vbpc, vcg (replica loop), vcn, vcas, ibn
   tekcmp_cal_fsm (SystemVerilog): rst_n, clk, dout --> cal, round, code[5:0], col_en, done
@@ -60,7 +60,7 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 | Core | `tekcmp_core` | the three blocks above, drawn |
 | Calibration switch | `tekcmp_calsw` | transmission gates steering `ical` to `in` or to a dump diode |
 | Trim DAC | `tekcmp_trimdac` | 63 PMOS unit sources in six binary bits, 23 LSB regulated sink, steered half-LSB round sink, regulated PMOS feed, start-up pull-down on the unit gates |
-| Gain stage | `tekcmp_gain` | three ratioed stages and one CMOS stage, four-unit stage-1 replica and load resistor on `b`, 1.4 pF MIM switched onto `b` while `cal` is high and held at a replica level while it is low |
+| Gain stage | `tekcmp_gain` | three ratioed stages (stage 1 of six units) and one CMOS stage, four-unit stage-1 replica and 12 kohm load resistor on `b`, 1.4 pF MIM switched onto `b` while `cal` is high and held at a replica level while it is low |
 | Channel | `tekcmp_channel` | all of the above, `sg13g2_dfrbpq_1`, `sg13g2_buf_1` on every FSM input |
 | Calibration FSM | `tekcmp_cal_fsm` | two-stage reset synchroniser (the settling at code 32), the MSB in seven cycles and bits 3 to 0 in six on the majority of three samples, bit 4 in five on one sample, release: 39 cycles |
 | Channel model | `model/tekcmp_channel.sv` | real-number SystemVerilog model, parameters from the `model` bench's block runs |
@@ -127,7 +127,7 @@ crossings in `doc/crossings.rst`, and the review findings with their fixes in
 ## 3 Use
 
 The channel bench at the typical corner (power-up, calibration with the FSM
-in co-simulation, 19 decisions, then a trip sweep at the settled code) is the
+in co-simulation, 22 decisions, then a trip sweep at the settled code) is the
 main job:
 
     make channel
@@ -167,6 +167,7 @@ Other targets are listed below.
 | `make crossings` | runs each block's shortest bench at six corner crossings, a record outside CI (see `doc/crossings.rst`) |
 | `make dac-dnl` | trim DAC linearity over 10 mismatch samples at tt, outside CI |
 | `make calibrate-40` | residual and untrimmed offset over 40 mismatch samples at ss_hot and ff_hot (`CALIBRATE_CORNERS`), a record outside CI |
+| `make offset-40` | untrimmed offset at code 32 over 40 mismatch samples at every lock corner, a DC record outside CI (`offset/offset.toml`), printing each corner's sigma and mean plus and minus 3 sigma against the design aim of 3 uA |
 
 ## 4 Tools
 

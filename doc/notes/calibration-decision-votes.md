@@ -126,3 +126,14 @@ The search transient of `calibrate` grew from 1.78 to 2.08 us. Run by hand
 from the same folder at the same time, tt sample 1 took 88 s of CPU with
 the former schedule and deck and 105 s with this one, so the 80 runs of CI
 take about a fifth more.
+
+## 6 With the six-unit stage 1
+
+The votes were sized on the two-unit stage 1 with its 3 um load resistor.
+With the six-unit stage 1 and the 3.5 um resistor (design note on the
+untrimmed offset beyond the trim), 40 samples of `make calibrate-40` on the
+merged sources (extracted core) gave a worst residual of 109.5 nA at ss_hot
+(sample 13, 4 of 38 samples above 80 nA) and 111.8 nA at ff_hot (sample 10,
+8 of 40 above 80 nA). At ss_hot samples 36 and 37 gave no figure, and
+samples 21 and 39 gave a residual but no untrimmed offset (the open item on
+the operating-point fallback).

@@ -19,3 +19,14 @@ beyond that point in time, and nothing was changed for it. The schematic
 split of the core's supply current at ff_cold_hv is therefore missing from
 the datasheet. The four sign-off corners run the extracted core, and the
 `channel` bench finished at each of them with the new release.
+
+## Full-scale swings
+
+The `channel` bench later gained decisions 1 uA from the threshold straight
+after the 20 uA and 0 uA slots. With the 1 ns longest step of its search
+transient, the run at ff_cold_hv on the extracted core stopped with a time
+step too small 7 ns after the column's step from 0 to 11 uA (`signoff sim
+crossings/crossings.toml channel --corner ff_cold_hv`, 2026-12-26). The same
+deck finished with a 0.5 ns longest step (372 s) and with trtol left at 1
+(403 s), both with no wrong decision and a residual of 22.7 nA, by hand
+from the run folder. The bench now steps at 0.5 ns at most.

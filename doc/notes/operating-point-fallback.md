@@ -201,3 +201,17 @@ and the two samples of the present bench stay in the pending list. The
 operating point at ss_hot needs a change that makes it well conditioned,
 most likely in the replica loop and its start-up boost, rather than a
 better first guess.
+
+## 6 With the six-unit stage 1 and the voted search
+
+With stage 1 of six units, the 3.5 um load resistor and the 39-cycle
+search, 40 samples at ss_hot (`make calibrate-40`, extracted core) left
+samples 28 and 21 with a figure where the earlier design gave none, but
+four samples miss a figure. The search transient's operating point of
+sample 37 fails with trouble at `ith_ref`, the first point of the code-32
+sweep of samples 21 and 39 fails the same way after the fallback (they give
+a residual but no untrimmed offset), and the search transient of sample 36
+stops at 1.82 us with a time step too small. The fallback's messages name
+`xdut.xgain.vref` as singular while it runs. The failures move with every
+change of the channel, which again points at the conditioning of the
+operating point rather than at one sample.
