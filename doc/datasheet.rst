@@ -182,7 +182,7 @@ shunt's current over the corners, so the net current into ``in`` is
 ============================
 
 The figures below come from the sign-off run of a fresh clone with
-``.ci/run`` on 2026-12-26 (commit 3e3ef82, ``signoff run
+``.ci/run`` on 2026-12-26 (commit 891d04d, ``signoff run
 signoff/tekcmp.toml``). The core is simulated as extracted from its layout,
 and the trim DAC, calibration switch and gain stage as schematics with
 estimated wire loads. Offsets under mismatch use 20 fixed-seed samples at
@@ -196,26 +196,26 @@ Parameter                          Limit             tt                ss_cold  
 =================================  ================  ================  ================  ================  ================  ================
 Threshold                                            10 uA             10 uA             10 uA             10 uA             bench current
 Wrong decisions after calibration  0                 0                 0                 0                 0                 ``channel``
-Calibration cycles                 at most 40        33                33                33                33                ``channel``
-Supply power while comparing       at most 400 uW    283.1 uW                                                                ``channel``
-Residual after power-up            at most 200 nA    35.3 nA           48.9 nA           2.9 nA            46.8 nA           ``channel``
-Settled after 1.08 V, 200 ns ramp  at most 4 us      1.49 us           1.63 us           1.48 us           1.84 us           ``startup``
+Calibration cycles                 at most 40        39                39                39                39                ``channel``
+Supply power while comparing       at most 400 uW    340.4 uW                                                                ``channel``
+Residual after power-up            at most 200 nA    26.2 nA           41.3 nA           9.5 nA            58.8 nA           ``channel``
+Settled after 1.08 V, 200 ns ramp  at most 4 us      1.49 us           1.64 us           1.48 us           1.84 us           ``startup``
 Settled, 20 us ramp (section 4)    at most 2 us      0                 0                 0                 0                 ``startup``
-Delay, 1 uA step, worst edge       at most 10 ns     5.80 ns           6.80 ns           5.68 ns           8.12 ns           ``delay``
-Residual offset, worst of 20       at most 200 nA    135.5 nA          119.9 nA          135.4 nA          156.3 nA          ``calibrate``
-Untrimmed offset, 20 samples       reported          -1756 to 1620 nA  -1258 to 1743 nA  -2658 to 1681 nA  -1404 to 1343 nA  ``calibrate``
-Untrimmed, mean +/- 3 sigma        within 3544 nA    -2404 to 3021 nA  -1846 to 2919 nA  -3437 to 3343 nA  -1927 to 2569 nA  ``calibrate``
-Nominal offset at code 32          within 500 nA     96.5 nA           369.9 nA          -320.9 nA         140.7 nA          ``rin``
+Delay, 1 uA step, worst edge       at most 10 ns     5.88 ns           6.93 ns           5.70 ns           8.10 ns           ``delay``
+Residual offset, worst of 20       at most 200 nA    97.9 nA           123.9 nA          111.8 nA          109.5 nA          ``calibrate``
+Untrimmed offset, 20 samples       reported          -784 to 1497 nA   -559 to 1632 nA   -1066 to 1490 nA  -557 to 1288 nA   ``calibrate``
+Untrimmed, mean +/- 3 sigma        within 3544 nA    -1711 to 2202 nA  -1285 to 2242 nA  -2588 to 2323 nA  -1366 to 1860 nA  ``calibrate``
+Nominal offset at code 32          within 500 nA     84.8 nA           346.6 nA          -333.0 nA         131.6 nA          ``rin``
 Trim step                          119 to 131 nA     125.7 nA          123.8 nA          129.5 nA          124.4 nA          ``converge``
-Residual at codes 1 and 62         at most 200 nA    2.1, 1.5 nA       0.9, 0.8 nA       3.7, 2.7 nA       2.1, 1.3 nA       ``converge``
-Drift, 27 C to 0 and 100 C         at most 1 uA      0.41 uA                                                                 ``drift``
+Residual at codes 1 and 62         at most 200 nA    2.1, 1.6 nA       1.0, 0.9 nA       3.7, 2.8 nA       2.0, 1.3 nA       ``converge``
+Drift, 27 C to 0 and 100 C         at most 1 uA      0.25 uA                                                                 ``drift``
 DC input resistance, 0 to 20 uA    at most 10 kohm   1.37 kohm         1.29 kohm         1.63 kohm         1.72 kohm         ``rin``
 vcn below vdd                      at least 0.2 V    0.443 V           0.205 V           0.716 V           0.285 V           ``rin``
-Saturation margin                  at least 0 V      19.9 mV           31.9 mV           3.2 mV            22.7 mV           ``saturation``
-Replica loop overshoot             at most 10 %      0.000 %           0.005 %           0.061 %           0.066 %           ``replica_loop``
+Saturation margin                  at least 0 V      19.9 mV           31.9 mV           3.1 mV            22.7 mV           ``saturation``
+Replica loop overshoot             at most 10 %      0.004 %           0.005 %           0.061 %           0.066 %           ``replica_loop``
 DAC sink, feed overshoot           at most 10 %      0.02, 0.63 %      0.03, 0.64 %      0.01, 0.96 %      0.01, 0.93 %      ``dac_loop``
 DAC fixed sink error               at most 0.25 LSB  0.009 LSB         0.001 LSB         0.161 LSB         0.014 LSB         ``dac_loop``
-Input noise, estimate              reported          102.8 nA          86.2 nA           128.6 nA          89.9 nA           ``noise``
+Input noise, estimate              reported          89.3 nA           76.1 nA           110.7 nA          79.9 nA           ``noise``
 =================================  ================  ================  ================  ================  ================  ================
 
 The input noise is an estimate. ngspice has no periodic noise analysis, and
@@ -224,8 +224,9 @@ the ``.noise`` spectrum at ``b`` over the comparator's own bandwidth at the
 trip and refers it to the input. The kit's ``rhigh`` resistor on ``b`` was
 checked to make its thermal noise in ``.noise`` (ratio 0.999 against an
 ideal resistor of the same value, every corner). No analysis of that run
-reached its operating point by ngspice's transient fallback, which signoff
-would note.
+reached its operating point by ngspice's transient fallback, except the
+first point of the untrimmed-offset sweep of ``calibrate`` at ss_hot,
+sample 16, whose figures equal those of a run without it.
 
 The untrimmed offset and the residual near their limits were also taken
 over 40 fixed-seed samples outside CI on 2026-12-26, with the extracted
@@ -258,14 +259,16 @@ figure is the mean over the decision window of the ``channel`` bench (the
 after them, clock running), the
 same window as the power row, on the nominal sample. The figures at tt come
 from the sign-off run named above, and those at the crossing ``ff_cold_hv``
-(fast MOS, 1.32 V, 0 C, best-case resistors and capacitors) from the run of
-``make crossings`` on 2026-12-26, both with the extracted core. A schematic
+(fast MOS, 1.32 V, 0 C, best-case resistors and capacitors) from a
+``channel`` run of ``crossings/crossings.toml`` on 2026-12-26 with the
+bench's 0.5 ns longest step, both with the extracted core. A schematic
 block's current is the sum of the channel currents of its PMOS devices with
 their source on ``vdd``. The extracted core has no blocks inside, so its
 current is what the other blocks leave of the channel's supply current. The
 core's three blocks are split in a ``channel`` run on the schematic core at
-tt (``signoff sim`` with ``--schematic --at core_blocks=1``), where they add
-up to the measured supply current within 0.13 uA. The same run at
+tt (``signoff sim`` with ``--schematic --at core_blocks=1``, made before
+stage 1 grew to six units, which left the core unchanged), where they add up
+to the measured supply current within 0.13 uA. The same run at
 ``ff_cold_hv`` stopped with a time step too small during the decisions, so
 the core's split is missing there (design note on the time step of the
 channel bench at ff_cold_hv).
@@ -279,16 +282,19 @@ Threshold mirror                     0             0             no device on ``
 Bias generator                       52.9 uA       stopped       ``channel``, schematic core
 Calibration switch                   0.08 nA       0.46 nA       ``channel``, extracted core
 Trim DAC                             12.6 uA       12.7 uA       ``channel``, extracted core
-Gain stage                           119.7 uA      184.7 uA      ``channel``, extracted core
-Flip-flop ``sg13g2_dfrbpq_1``        0.66 uA       0.58 uA       ``channel``, extracted core
-Input buffers, eight                 0.8 nA        3.0 nA        ``channel``, extracted core
-Channel supply current               205.9 uA      278.2 uA      ``channel``, extracted core
+Gain stage                           167.6 uA      258.3 uA      ``channel``, extracted core
+Flip-flop ``sg13g2_dfrbpq_1``        0.57 uA       0.58 uA       ``channel``, extracted core
+Input buffers, eight                 0.9 nA        3.0 nA        ``channel``, extracted core
+Channel supply current               253.7 uA      351.9 uA      ``channel``, extracted core
 ``ith``, ``ical`` and ``ibias``      30.0 uA       30.0 uA       bench currents
-Supply power, bench currents in      283.1 uW      406.9 uW      ``channel``, extracted core
+Supply power, bench currents in      340.4 uW      504.1 uW      ``channel``, extracted core
 ===================================  ============  ============  ======================================
 
 The gain stage draws most of the supply current, because its ratioed stages
-and their replicas hold their PMOS loads on at all times. ``ical`` flows
+and their replicas hold their PMOS loads on at all times. Stage 1 grew from
+two to six units to cover the untrimmed offset with the trim (design note
+on the untrimmed offset beyond the trim), which added about 48 uA at tt.
+``ical`` flows
 into the calibration switch's dump diode while the channel compares, and
 ``ith`` and ``ibias`` into the threshold mirror and the bias generator. The
 power row counts them at the supply voltage. The specification states power
@@ -374,19 +380,21 @@ run named in section 5).
 =========================  =============  =============  =============  =============
 Parameter                  tt             ss_cold        ff_hot         ss_hot
 =========================  =============  =============  =============  =============
-OFFSET                     -1433.9 nA     -1437.0 nA     -1485.2 nA     -1414.5 nA
+OFFSET                     -1442.9 nA     -1444.8 nA     -1497.5 nA     -1426.5 nA
 LSB                        125.66 nA      123.82 nA      129.51 nA      124.36 nA
 V_IN0                      0.306 V        0.359 V        0.233 V        0.311 V
-R_IN                       1.257 kohm     1.180 kohm     1.493 kohm     1.572 kohm
-T0, rise and fall          2.92, 2.95 ns  3.15, 3.04 ns  2.94, 3.05 ns  3.83, 3.90 ns
-TAU, rise and fall         2.92, 3.00 ns  3.92, 4.13 ns  2.75, 2.72 ns  4.42, 4.50 ns
-Worst fit error            5.0 %          2.3 %          5.5 %          3.2 %
-1 uA step, transistors     5.69, 5.81 ns  6.75, 6.82 ns  5.58, 5.68 ns  7.96, 8.12 ns
-1 uA step, model           5.60, 5.69 ns  6.73, 6.82 ns  5.46, 5.54 ns  7.88, 8.02 ns
-Model against transistors  1.9 %          0.2 %          2.4 %          1.2 %
+R_IN                       1.258 kohm     1.181 kohm     1.494 kohm     1.573 kohm
+T0, rise and fall          2.70, 2.75 ns  2.78, 2.70 ns  2.80, 2.93 ns  3.49, 3.58 ns
+TAU, rise and fall         3.24, 3.32 ns  4.42, 4.69 ns  2.93, 2.88 ns  4.79, 4.86 ns
+Worst fit error            4.0 %          3.3 %          5.4 %          2.7 %
+1 uA step, transistors     5.69, 5.86 ns  6.71, 6.92 ns  5.59, 5.70 ns  7.88, 8.08 ns
+1 uA step, model           5.67, 5.80 ns  6.82, 7.00 ns  5.48, 5.57 ns  7.87, 8.03 ns
+Model against transistors  1.2 %          1.7 %          2.2 %          0.6 %
 =========================  =============  =============  =============  =============
 
-The model's defaults are the typical figures. For another corner, its
+The model's defaults are the typical figures of the earlier two-unit stage 1
+(OFFSET -1433.9 nA, T0 2.92 and 2.95 ns, TAU 2.92 and 3.00 ns), which the
+``model`` bench overrides at every corner it runs. For another corner, its
 parameters are overridden with the figures that the ``model`` bench writes
 into ``model_params.txt`` in that corner's run folder. The specification
 holds the model to 25 % on the 1 uA step (row ``model_delay``).
@@ -446,12 +454,12 @@ Every locked row of the specification is met at every corner in the
 sign-off run named in section 5, on the extracted core. The items listed
 below stay open, each with its reason in the project's pending list.
 
-* The delay misses its 5 ns stretch goal (8.12 ns at ss_hot)
-  and the residual offset its 80 nA stretch goal (156.3 nA at ss_hot sample 10). Stretch rows
-  are printed and gate nothing.
+* The delay misses its 5 ns stretch goal (8.10 ns at ss_hot) and the
+  residual offset its 80 nA stretch goal (123.9 nA at ss_cold sample 10).
+  Stretch rows are printed and gate nothing.
 * At the corner crossing of the fast process at 1.08 V and 100 C, the
   saturation margin of M2 is -1.8 mV (record of the corner crossings). The
-  four sign-off corners keep at least 3.2 mV.
+  four sign-off corners keep at least 3.1 mV.
 * Three layout rules of the core (latch-up distance, latch-up areas, space
   beside wide lines) are measured by the project's rule script in its tests
   (15.0 um against 20 um, 71 areas, no violation), because signoff runs a

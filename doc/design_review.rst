@@ -553,8 +553,9 @@ the sign-off had been made cheap and robust (R5.2, R5.3, R5.7, R5.8).
        1.32 V and 0 C, with no account per block.
      - minor
      - The ``channel`` bench prints the supply current of each block over
-       its decision window. The gain stage draws 119.7 of 205.8 uA at
-       ``tt``. Winning power back belongs to a later change of the gain
-       stage.
+       its decision window. Not won back: the six-unit stage 1 of R5.1
+       raised the gain stage to 167.6 of 253.7 uA and the power to
+       340.4 uW at ``tt``, and to 504 uW at ``ff_cold_hv``. A gain stage
+       of lower current is left to a later change.
      - the datasheet's current table; ``channel`` at ``tt`` in CI and at
-       ``ff_cold_hv`` in ``make crossings``.
+       ``ff_cold_hv`` by hand.

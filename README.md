@@ -68,48 +68,49 @@ simulation is `model/tekcmp_channel.sv`, and the datasheet is
 ## 2 Results
 
 The figures below come from `signoff run signoff/tekcmp.toml` in a fresh-clone
-run of `.ci/run` on 2026-12-26 (commit 3e3ef82, SIGNOFF PASS for this
+run of `.ci/run` on 2026-12-26 (commit 891d04d, SIGNOFF PASS for this
 configuration and SIGNOFF OPEN for the core's own, whose open rows are the
 rule script's), with the core extracted from its drawn layout and the trim
 DAC, calibration switch and gain stage schematic. Offsets under mismatch use
 20 fixed-seed samples at each corner, and `calibrate` injects the channel's
 input noise during calibration, shaped as `.noise` gives it at the four
-corners. No analysis reached its operating point by ngspice's transient
-fallback. The datasheet (`doc/datasheet.rst`) gives the
+corners. One analysis reached its operating point by ngspice's transient
+fallback: the first point of the untrimmed-offset sweep of `calibrate` at
+ss_hot, sample 16, whose figures equal those of a run without it. The datasheet (`doc/datasheet.rst`) gives the
 same figures with the main curves, the model's parameters and the pins.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | Bench |
 |---|---|---|---|---|---|---|
 | Wrong decisions after calibration | 0 | 0 | 0 | 0 | 0 | `channel` |
-| Calibration cycles | at most 40 | 33 | 33 | 33 | 33 | `channel` |
-| Supply power while comparing | at most 400 uW | 283.1 uW | | | | `channel` |
-| Residual after a real power-up | at most 200 nA | 35.3 nA | 48.9 nA | 2.9 nA | 46.8 nA | `channel` |
-| Bias and trim DAC settled after the supply reaches 1.08 V, 200 ns ramp | at most 4 us | 1.49 us | 1.63 us | 1.48 us | 1.84 us | `startup` |
+| Calibration cycles | at most 40 | 39 | 39 | 39 | 39 | `channel` |
+| Supply power while comparing | at most 400 uW | 340.4 uW | | | | `channel` |
+| Residual after a real power-up | at most 200 nA | 26.2 nA | 41.3 nA | 9.5 nA | 58.8 nA | `channel` |
+| Bias and trim DAC settled after the supply reaches 1.08 V, 200 ns ramp | at most 4 us | 1.49 us | 1.64 us | 1.48 us | 1.84 us | `startup` |
 | The same after 1.08 V and the ramp's end, 20 us ramp | at most 2 us | 0 | 0 | 0 | 0 | `startup` |
-| Residual offset, worst of 20 samples | at most 200 nA | 135.5 nA | 119.9 nA | 135.4 nA | 156.3 nA | `calibrate` |
-| Untrimmed offset, shunt and its compensation included | reported | -1756 to 1620 nA | -1258 to 1743 nA | -2658 to 1681 nA | -1404 to 1343 nA | `calibrate` |
-| Untrimmed offset, mean plus and minus 3 sigma | within 3544 nA | -2404 to 3021 nA | -1846 to 2919 nA | -3437 to 3343 nA | -1927 to 2569 nA | `calibrate` |
-| Converge low and high, residual | at most 200 nA | 2.1, 1.5 nA | 0.9, 0.8 nA | 3.7, 2.7 nA | 2.1, 1.3 nA | `converge` |
+| Residual offset, worst of 20 samples | at most 200 nA | 97.9 nA | 123.9 nA | 111.8 nA | 109.5 nA | `calibrate` |
+| Untrimmed offset, shunt and its compensation included | reported | -784 to 1497 nA | -559 to 1632 nA | -1066 to 1490 nA | -557 to 1288 nA | `calibrate` |
+| Untrimmed offset, mean plus and minus 3 sigma | within 3544 nA | -1711 to 2202 nA | -1285 to 2242 nA | -2588 to 2323 nA | -1366 to 1860 nA | `calibrate` |
+| Converge low and high, residual | at most 200 nA | 2.1, 1.6 nA | 1.0, 0.9 nA | 3.7, 2.8 nA | 2.0, 1.3 nA | `converge` |
 | Converge low and high, codes | at most 3, at least 60 | 1, 62 | 1, 62 | 1, 62 | 1, 62 | `converge` |
 | Trim step | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.5 nA | 124.4 nA | `converge` |
-| Drift from 27 C to 0 C and 100 C, worst of 10 samples | at most 1 uA | 0.41 uA | | | | `drift` |
-| Shunt's share of the drift, 10 samples | reported | -0.18 to 0.06 uA | | | | `drift` |
-| Delay, 0.8 uA past the trip, worst edge | at most 10 ns | 5.80 ns | 6.80 ns | 5.68 ns | 8.12 ns | `delay` |
+| Drift from 27 C to 0 C and 100 C, worst of 10 samples | at most 1 uA | 0.25 uA | | | | `drift` |
+| Shunt's share of the drift, 10 samples | reported | -0.18 to -0.17 uA | | | | `drift` |
+| Delay, 0.8 uA past the trip, worst edge | at most 10 ns | 5.88 ns | 6.93 ns | 5.70 ns | 8.10 ns | `delay` |
 | DC input resistance | at most 10 kohm | 1.37 kohm | 1.29 kohm | 1.63 kohm | 1.72 kohm | `rin` |
-| Nominal offset at code 32, shunt counted | within 500 nA | 96.5 nA | 369.9 nA | -320.9 nA | 140.7 nA | `rin` |
+| Nominal offset at code 32, shunt counted | within 500 nA | 84.8 nA | 346.6 nA | -333.0 nA | 131.6 nA | `rin` |
 | `vcn` below `vdd` | at least 0.2 V | 0.443 V | 0.205 V | 0.716 V | 0.285 V | `rin` |
-| Saturation margin of the matched devices | at least 0 V | 19.9 mV | 31.9 mV | 3.2 mV | 22.7 mV | `saturation` (DC, schematic devices) |
-| Replica loop overshoot | at most 10 % | 0.000 % | 0.005 % | 0.061 % | 0.066 % | `replica_loop` |
+| Saturation margin of the matched devices | at least 0 V | 19.9 mV | 31.9 mV | 3.1 mV | 22.7 mV | `saturation` (DC, schematic devices) |
+| Replica loop overshoot | at most 10 % | 0.004 % | 0.005 % | 0.061 % | 0.066 % | `replica_loop` |
 | DAC sink and feed loop overshoot | at most 10 % | 0.02, 0.63 % | 0.03, 0.64 % | 0.01, 0.96 % | 0.01, 0.93 % | `dac_loop` (schematic) |
 | DAC fixed sink error | at most 0.25 LSB | 0.009 LSB | 0.001 LSB | 0.161 LSB | 0.014 LSB | `dac_loop` (schematic) |
-| Input-referred noise, estimate from `.noise` | reported | 102.8 nA | 86.2 nA | 128.6 nA | 89.9 nA | `noise` |
-| Model against transistors, 1 uA step delay | at most 25 % | 1.9 % | 0.2 % | 2.4 % | 1.2 % | `model` |
+| Input-referred noise, estimate from `.noise` | reported | 89.3 nA | 76.1 nA | 110.7 nA | 79.9 nA | `noise` |
+| Model against transistors, 1 uA step delay | at most 25 % | 1.2 % | 1.7 % | 2.2 % | 0.6 % | `model` |
 | Trim step taken by the model, codes 16 and 48 | 119 to 131 nA | 125.7 nA | 123.8 nA | 129.5 nA | 124.4 nA | `model` |
-| FSM bench around the model, failed checks | 0 | 0 | | | | `fsm`, Icarus |
+| FSM benches alone and around the model, failed checks | 0 | 0 | | | | `fsm`, Icarus |
 | FSM outputs unknown after reset | 0 | 0 | | | | `fsm`, Icarus |
 | FSM routed, detailed-route violations | 0 | 0 | | | | `flow`, ORFS |
-| FSM setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 36.37 ns | | | | `flow`, routed parasitics, 39-cycle FSM (`signoff sim` run `build/flow_run`) |
-| FSM hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.119 ns | | | | `flow`, routed parasitics, 39-cycle FSM (`signoff sim` run `build/flow_run`) |
+| FSM setup slack, worst of slow and fast, 5 % derate | at least 0 ns | 36.37 ns | | | | `flow`, routed parasitics |
+| FSM hold slack, worst of slow and fast, 5 % derate | at least 0 ns | 0.119 ns | | | | `flow`, routed parasitics |
 | Routed FSM netlist around the model, failed checks | 0 | 0 | | | | `flow`, kit cell models without timing |
 | Core area | reported | 19427 um2 | | | | layout |
 
@@ -140,8 +141,8 @@ and the FSM's flow:
 
     make test
 
-A whole `.ci/run` from a fresh clone, with an empty HOME, took 20 min 36 s
-on 8 cores and 143 min 44 s of CPU time, user plus sys as `time` prints it
+A whole `.ci/run` from a fresh clone, with an empty HOME, took 22 min 57 s
+on 8 cores and 166 min 17 s of CPU time, user plus sys as `time` prints it
 for the whole run (run of 2026-12-26 named in section 2). The budget is
 25 minutes on 8 cores and 180 CPU-minutes, so that a 2-core machine
 finishes within 120 minutes. The 80 `calibrate` runs take most of it, and
