@@ -110,9 +110,10 @@ end
 * Each trip is found on a 100 nA grid, then swept again on the 5 nA grid about
 * it. The grids reach 1 uA below and 1.5 uA above the threshold for the
 * residual and 4 uA either side for the untrimmed offset, a little beyond
-* the trim's range, so a trip outside them gives no figure. Each sweep starts three points early and reads nothing there, because
-* where the first point comes from ngspice's transient fallback (ss_hot) it and
-* the next one can be off the solution.
+* the trim's range, so a trip outside them gives no figure. Each sweep starts
+* three points early and reads nothing there, because where the first point
+* comes from ngspice's transient fallback (ss_hot) it and the next one can be
+* off the solution.
 alterparam usefsm = 0
 alterparam code_static = $fsm_code
 alterparam cal_static = 0
