@@ -218,6 +218,11 @@ DAC fixed sink error               at most 0.25 LSB  0.009 LSB         0.001 LSB
 Input noise, estimate              reported          89.3 nA           76.1 nA           110.7 nA          79.9 nA           ``noise``
 =================================  ================  ================  ================  ================  ================  ================
 
+The delay row is for a step that starts 1.2 uA on the other side of the
+trip. A step from an empty or a full column (0 or 20 uA) to 1 uA past the
+threshold takes longer, more than 10 ns at ss_cold and ss_hot, so ``cmp``
+must not be read within 10 ns of such a step.
+
 The input noise is an estimate. ngspice has no periodic noise analysis, and
 its devices make no noise in a transient, so the ``noise`` bench integrates
 the ``.noise`` spectrum at ``b`` over the comparator's own bandwidth at the
