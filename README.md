@@ -143,9 +143,12 @@ and the FSM's flow:
 
 A whole `.ci/run` from a fresh clone, with an empty HOME, took 22 min 57 s
 on 8 cores and 166 min 17 s of CPU time, user plus sys as `time` prints it
-for the whole run (run of 2026-12-26 named in section 2). The budget is
-25 minutes on 8 cores and 180 CPU-minutes, so that a 2-core machine
-finishes within 120 minutes. The 80 `calibrate` runs take most of it, and
+for the whole run (run of 2026-12-26 named in section 2). The budget is 25
+minutes on 8 cores and 180 CPU-minutes, so that a 2-core machine finishes
+within 120 minutes. A fresh-clone run of commit 0600d85 on 2026-12-27, whose
+circuits and benches equal those of that run, missed it with 38 min 28 s on
+8 cores and 283 min 26 s of CPU time, for the same sign-off result, and its
+cause was not found. The 80 `calibrate` runs take most of the CPU time, and
 the design note on the benches' run time gives the cost of each bench.
 
 `rst_n` must stay low until 3 us after the supply reaches 1.08 V, with
