@@ -559,3 +559,33 @@ the sign-off had been made cheap and robust (R5.2, R5.3, R5.7, R5.8).
        of lower current is left to a later change.
      - the datasheet's current table; ``channel`` at ``tt`` in CI and at
        ``ff_cold_hv`` by hand.
+
+8 CI runs of the fifth landing
+==============================
+
+Two fresh-clone CI runs of the fifth landing, whose circuits and benches
+equal those of the run that the README names, went over CI's budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6.1
+     - CI took 38 min 28 s and 283 CPU-minutes, then 36 min 47 s and
+       264.5 CPU-minutes, against 25 minutes on 8 cores and 180
+       CPU-minutes; the 80 ``calibrate`` runs took 179 of the latter.
+     - serious
+     - Not met. ``calibrate`` searched with trtol=1 and a held noise
+       current that sets a breakpoint every 4 ns. Restoring trtol=7, with
+       the held current or with the noise as sines of its spectrum, took a
+       fifth to half off a run, but four of five recorded attempts stopped
+       one or two of their runs with a time step too small, and the fifth
+       would still leave CI over its budget. The benches are unchanged and
+       the budget stays in the pending list (design note on the CI run time
+       over its budget).
+     - CI time and CPU time in the README.
