@@ -563,7 +563,7 @@ the sign-off had been made cheap and robust (R5.2, R5.3, R5.7, R5.8).
 8 CI runs of the fifth landing
 ==============================
 
-Two fresh-clone CI runs of the fifth landing, whose circuits and benches
+Three fresh-clone CI runs of the fifth landing, whose circuits and benches
 equal those of the run that the README names, went over CI's budget.
 
 .. list-table::
@@ -576,9 +576,10 @@ equal those of the run that the README names, went over CI's budget.
      - Fix
      - Covered by
    * - R6.1
-     - CI took 38 min 28 s and 283 CPU-minutes, then 36 min 47 s and
-       264.5 CPU-minutes, against 25 minutes on 8 cores and 180
-       CPU-minutes; the 80 ``calibrate`` runs took 179 of the latter.
+     - CI took 38 min 28 s and 283 CPU-minutes, 36 min 47 s and 264.5
+       CPU-minutes, then 39 min 22 s and 284.8 CPU-minutes, against 25
+       minutes on 8 cores and 180 CPU-minutes; the 80 ``calibrate`` runs
+       took 179 of the 264.5.
      - serious
      - Not met. ``calibrate`` searched with trtol=1 and a held noise
        current that sets a breakpoint every 4 ns. Restoring trtol=7, with

@@ -145,10 +145,11 @@ A whole `.ci/run` from a fresh clone, with an empty HOME, took 22 min 57 s
 on 8 cores and 166 min 17 s of CPU time, user plus sys as `time` prints it
 for the whole run (run of 2026-12-26 named in section 2). The budget is 25
 minutes on 8 cores and 180 CPU-minutes, so that a 2-core machine finishes
-within 120 minutes. Fresh-clone runs of commits 0600d85 and 04dce1b on
-2026-12-27, whose circuits and benches equal those of that run, missed it
-with 38 min 28 s on 8 cores and 283 min 26 s of CPU time, then 36 min 47 s
-and 264 min 30 s, for the same sign-off result. The same decks ran at
+within 120 minutes. Fresh-clone runs of commits 0600d85, 04dce1b and
+c21c80f on 2026-12-27, whose circuits and benches equal those of that run,
+missed it with 38 min 28 s on 8 cores and 283 min 26 s of CPU time, 36 min
+47 s and 264 min 30 s, and 39 min 22 s and 284 min 48 s, for the same
+sign-off result. The same decks ran at
 different speeds on this host, and what slowed them was not found. The miss
 stays in the pending list. The 80 `calibrate` runs take two thirds of the
 CPU time, and the design notes on the benches' run time and on the CI run

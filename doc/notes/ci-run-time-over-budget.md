@@ -9,7 +9,9 @@ system as `time` prints it). Both were green with the sign-off result of
 the run of 891d04d on 2026-12-26, whose circuits and benches they share and
 which took 22 min 57 s and 166 CPU-minutes. In the run of 04dce1b the 80
 `calibrate` runs took 179 of the 264.5 CPU-minutes, 134 s a run on average
-(from the times of each run folder's deck and log).
+(from the times of each run folder's deck and log). The run of c21c80f,
+which adds this note to them, took 39 min 22 s and 284.8 CPU-minutes with
+the same sign-off result.
 
 ## Cause
 
@@ -18,8 +20,8 @@ bench at tt took 10.0 s alone, as in the design note on the benches' run
 time. The search transient of `calibrate`, tt sample 1, took 75 s alone and
 124 s with five other decks running, while a whole run of the variant in
 the second row of the table below took 82 s alone and 67 s with seven
-others. `/proc/stat` showed no steal
-time. What slowed the runs was not found.
+others. `/proc/stat` showed no steal time. What slowed the runs was not
+found.
 
 The cost of a `calibrate` run was counted in Newton iterations, which do
 not depend on the host (ngspice `rusage`, tt sample 1, extracted core, 1751
@@ -33,10 +35,12 @@ order.
 
 ## Attempts
 
-Each attempt ran the search transient of `calibrate` at the four corners,
-20 samples each (`signoff sim`, extracted core, eight runs at once). The
-time is the mean wall time of a run with eight runs at once, against 134 s
-in the CI run of 04dce1b.
+Each attempt changed the search transient of `calibrate` and ran the bench
+at the four corners, 20 samples each (`signoff sim`, extracted core, eight
+runs at once), except the first, which ran the CI run's decks up to the end
+of the search transient with ngspice, eight at once. The others also had
+the narrower trip sweeps of the last paragraph. The time is the mean wall
+time of a run, against 134 s in the CI run of 04dce1b.
 
 | Search transient | Result | Time a run |
 |---|---|---|
