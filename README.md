@@ -149,12 +149,11 @@ within 120 minutes. Fresh-clone runs of commits 0600d85, 04dce1b and
 c21c80f on 2026-12-27, whose circuits and benches equal those of that run,
 missed it with 38 min 28 s on 8 cores and 283 min 26 s of CPU time, 36 min
 47 s and 264 min 30 s, and 39 min 22 s and 284 min 48 s, for the same
-sign-off result. The same decks ran at
-different speeds on this host, and what slowed them was not found. The miss
-stays in the pending list. The 80 `calibrate` runs take two thirds of the
-CPU time, and the design notes on the benches' run time and on the CI run
-time over its budget give the cost of each bench and the attempts to cut
-it.
+sign-off result. The same decks ran at different speeds on this host, and
+what slowed them was not found. The miss stays in the pending list. The 80
+`calibrate` runs took two thirds of the CPU time in the run of 04dce1b, and
+the design notes on the benches' run time and on the CI run time over its
+budget give the cost of each bench and the attempts to cut it.
 
 `rst_n` must stay low until 3 us after the supply reaches 1.08 V, with
 `ibias` present, and until the supply has ended its ramp. The bias and the

@@ -50,14 +50,14 @@ time of a run, against 134 s in the CI run of 04dce1b.
 | 41 sines up to 50 MHz, xtrtol=7, 1 ns | ss_cold sample 13 stopped at 596 ns the same way (stopped after 59 runs) | 74 s |
 | 41 sines up to 50 MHz, xtrtol=7, 0.5 ns | tt sample 17 stopped at 1.875 us the same way (stopped after 73 runs) | 103 s |
 
-Every stop was a Newton failure that cut the step by eight until it fell
-below ngspice's least step, with no cause recorded. With trtol=1 and the
-held current, none of the 240 runs of the three CI runs named above
-stopped, and one of 40 at ss_hot did (sample 36, design note on the
-operating-point fallback). The first row was not taken up: xtrtol=7 had
-stopped one run of 20 under an earlier schedule (design note on the time
-step of the search transient), and with 26 s less a run it would still
-leave CI at about 230 CPU-minutes on this host, by estimate.
+Every stop was ngspice's "Timestep too small", at steps of 6.25e-22 to
+1.25e-21 s, with no cause recorded. With trtol=1 and the held current,
+none of the 320 `calibrate` runs of the four CI runs named above stopped,
+and one of 40 at ss_hot did (sample 36, design note on the operating-point
+fallback). The first row was not taken up: xtrtol=7 had stopped one run of
+20 under an earlier schedule (design note on the time step of the search
+transient), and with 26 s less a run it would still leave CI at about 230
+CPU-minutes on this host, by estimate.
 
 Narrowing each fine trip sweep to the 100 nA step of the coarse sweep that
 holds the trip, on the same grid, gave equal figures in `converge`, `drift`,
